@@ -1,0 +1,58 @@
+* chain.sp    whole macro receiving a 2.452 GHz tone, 2.432 GHz LO
+* ============================================================================
+.include fixture.sp
+.include lo_running.sp
+
+* RF tone at -40 dBm available from 100 ohm differential
+* prf is set by the driver
+.param frf=2.452g
+.param vavail={sqrt(2*100*1e-3*10**(prf/10))/2}
+vrf_p erf_p 0 sin(0 {vavail} {frf})
+vrf_n erf_n 0 sin(0 {-vavail} {frf})
+
+* saved vectors: baseband, supply, and the operating margins of gm, quad and M1
+.save v(bb_p) v(bb_n) i(vdd)
+.save @m.xdut.xmix.xmq1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xmix.xmq1.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xdut.xmix.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xmix.xmq2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xmix.xmq2.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xdut.xmix.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xmix.xmq3.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xmix.xmq3.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xdut.xmix.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xmix.xmq4.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xmix.xmq4.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xdut.xmix.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xmix.xmgp.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xmix.xmgp.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xdut.xmix.xmgp.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xmix.xmgn.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xmix.xmgn.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xdut.xmix.xmgn.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xlna.xcore.xm1p.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xlna.xcore.xm1p.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xdut.xlna.xcore.xm1p.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xlna.xcore.xm1n.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xlna.xcore.xm1n.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xdut.xlna.xcore.xm1n.msky130_fd_pr__nfet_01v8[vdsat]
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p 120n 0 4p
+* quad current per side: the pair on each gm drain
+let quad_id_p = @m.xdut.xmix.xmq1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmix.xmq2.msky130_fd_pr__nfet_01v8[id]
+let quad_id_n = @m.xdut.xmix.xmq3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmix.xmq4.msky130_fd_pr__nfet_01v8[id]
+let quad_sat_1 = @m.xdut.xmix.xmq1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmix.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
+let quad_sat_2 = @m.xdut.xmix.xmq2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmix.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
+let quad_sat_3 = @m.xdut.xmix.xmq3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmix.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
+let quad_sat_4 = @m.xdut.xmix.xmq4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmix.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
+let gm_sat_1 = @m.xdut.xmix.xmgp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmix.xmgp.msky130_fd_pr__nfet_01v8[vdsat]
+let gm_sat_2 = @m.xdut.xmix.xmgn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmix.xmgn.msky130_fd_pr__nfet_01v8[vdsat]
+let m1_sat_1 = @m.xdut.xlna.xcore.xm1p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xm1p.msky130_fd_pr__nfet_01v8[vdsat]
+let m1_sat_2 = @m.xdut.xlna.xcore.xm1n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xm1n.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata chain.txt v(bb_p) v(bb_n) i(vdd) quad_id_p quad_id_n gm_sat_1 gm_sat_2 quad_sat_1 quad_sat_2 quad_sat_3 quad_sat_4 m1_sat_1 m1_sat_2
+.endc
+.end

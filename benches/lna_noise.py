@@ -1,0 +1,45 @@
+# ============================================================================
+# lna_noise.py    trim search, then the LNA noise figure
+# ============================================================================
+"""IEEE noise figure of the LNA at 2.44 GHz, with the shares of its main contributors."""
+
+import re
+
+from keitrim import measure
+
+from benches import common
+
+FREQ = 2.44e9
+
+# contributors, by instance path in the flattened netlist
+GROUPS = {
+    "source": r"^onoise_rrf_[pn]$",
+    "m1": r"xdut\.xlna\.xcore\.xm1",
+    "m2": r"xdut\.xlna\.xcore\.xm2",
+    "coils": r"xdut\.xlna\.xl[gsd]_[pn]\.",
+    "tank": r"xdut\.xlna\.xcore\.x(?!m1|m2)",
+    "input": r"xdut\.xlna\.xinput\.",
+    "bias": r"xdut\.xbias\.",
+    "mixer": r"xdut\.x(mix|lo)\.",
+}
+
+
+def lna_noise(corner):
+    chosen = common.trim_code(corner)
+    common.ngspice(corner, "lna_noise", common.deck(corner, "benches/lna_noise.sp", {"code": chosen.code}))
+    table = measure.read_table(corner.folder / "lna_noise.txt")
+    at = int(abs(table["frequency"] - FREQ).argmin())
+    if abs(table["frequency"][at] - FREQ) > 1e3:
+        raise common.BenchError(f"the noise sweep has no point at {FREQ / 1e9} GHz")
+    total = table["onoise_spectrum"][at]
+    parts = measure.noise_contributions(table)
+    shares = {}
+    for group, pattern in GROUPS.items():
+        shares[group] = sum(value[at] for name, value in parts.items() if re.search(pattern, name, re.I)) / total
+    figures = {"code": chosen.code, "nf_db": measure.noise_figure_db(total, shares["source"] * total)}
+    figures |= {f"share_{group}": share for group, share in shares.items() if group != "source"}
+    return figures
+
+
+if __name__ == "__main__":
+    common.main(lna_noise)

@@ -1,0 +1,392 @@
+# ----------------------------------------------------------------------------
+# measure.py  measurements for the ngspice testbenches
+# ----------------------------------------------------------------------------
+
+import math
+import re
+from collections.abc import Mapping
+from pathlib import Path
+
+import numpy as np
+
+from .trim import CODES, TONE_HZ
+
+BAND_LOW_HZ     = 2.400e9
+BAND_HIGH_HZ    = 2.4835e9
+BAND_POINTS     = 5
+EDGE_SLACK      = 1e-9
+PERIOD_SLACK    = 0.01
+NOISE_SLACK     = 1e-9
+S11_FLOOR_DB    = -200.0
+Z0_DIFFERENTIAL = 100.0
+
+
+class MeasureError(ValueError):
+    """A bench result that cannot be measured."""
+
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+def _number(label, value) -> float:
+    if value is None or isinstance(value, (bool, str, bytes)):
+        raise MeasureError(f"{label}: {value!r} is not a number")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{label}: {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{label}: {number} is not finite")
+    return number
+
+
+def _array(label, values, dtype=float) -> np.ndarray:
+    if values is None or isinstance(values, (bool, str, bytes)):
+        raise MeasureError(f"{label}: {values!r} is not numeric data")
+    try:
+        raw = np.asarray(values)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{label}: not numeric data ({error})") from None
+    if dtype is float and np.iscomplexobj(raw):
+        raise MeasureError(f"{label}: complex data where real data is expected")
+    try:
+        array = raw.astype(dtype)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{label}: not numeric data ({error})") from None
+    if array.size == 0:
+        raise MeasureError(f"{label}: no data")
+    bad = np.flatnonzero(~np.isfinite(array))
+    if bad.size:
+        raise MeasureError(f"{label}: entry {bad[0]} ({array.flat[bad[0]]}) is not finite")
+    return array
+
+
+def _series(label, values, minimum=1) -> np.ndarray:
+    array = _array(label, values)
+    if array.ndim != 1:
+        raise MeasureError(f"{label}: expected a 1-D sequence, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasureError(f"{label}: {array.size} points, at least {minimum} needed")
+    return array
+
+
+def _increasing(label, values) -> None:
+    steps = np.diff(values)
+    if np.any(steps <= 0):
+        index = int(np.flatnonzero(steps <= 0)[0])
+        raise MeasureError(
+            f"{label}: not increasing at entry {index + 1} "
+            f"({values[index]} then {values[index + 1]})"
+        )
+
+
+def _paired(labels, first, second) -> None:
+    if first.shape != second.shape:
+        raise MeasureError(f"{labels[0]} and {labels[1]}: {first.size} and {second.size} points")
+
+
+# ----------------------------------------------------------------------------
+# Simulator output
+# ----------------------------------------------------------------------------
+
+NUMBER = r"[-+]?(?:(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf(?:inity)?)"
+
+# The tail after the number is allowed because .measure appends at=, trig=
+# and targ= fields to the same line.
+VALUE_LINE = re.compile(r"^\s*([^\s=]+)\s*=\s*(" + NUMBER + r")(?:\s.*)?$", re.IGNORECASE)
+
+
+def _parses(text) -> bool:
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_table(path) -> dict[str, np.ndarray]:
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+    lines = [
+        (number, line.split())
+        for number, line in enumerate(text.splitlines(), start=1)
+        if line.strip()
+    ]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    # Header of vector names
+    header_number, names = lines[0]
+    if any(_parses(name) for name in names):
+        raise MeasureError(f"{path}: line {header_number}: no header of vector names")
+
+    # Data rows
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(
+                f"{path}: line {number}: {len(fields)} values under {len(names)} names"
+            )
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}: line {number}: unparsable number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}: line {number}: value is not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: too few data rows ({len(rows)}, at least 2 needed)")
+
+    # A name written twice must be the same vector: ngspice writes the scale
+    # again under "all". Real and imaginary parts of a complex vector differ.
+    data = np.array(rows)
+    table = {}
+    for column, name in enumerate(names):
+        if name in table and not np.array_equal(table[name], data[:, column]):
+            raise MeasureError(
+                f"{path}: line {header_number}: the name {name} heads two different columns "
+                f"(a complex vector, which is not supported)"
+            )
+        table.setdefault(name, data[:, column].copy())
+    return table
+
+
+def noise_contributions(table) -> dict[str, np.ndarray]:
+    """Output noise of each noise source of an ngspice noise summary, without its parts.
+
+    A device's total is listed beside its parts, which carry the total's name
+    with a suffix (".id", ".1overf", "_thermal", "_1overf"), so those parts are
+    left out. Their sum must equal onoise_spectrum.
+    """
+    names = [name for name in table if name.startswith("onoise") and name != "onoise_spectrum"]
+    if "onoise_spectrum" not in table or not names:
+        raise MeasureError("no noise summary: onoise_spectrum and the contributions are needed")
+    listed = set(names)
+
+    def part(name):
+        for suffix in ("_thermal", "_1overf"):
+            if name.endswith(suffix) and name[: -len(suffix)] in listed:
+                return True
+        return "." in name and name.rsplit(".", 1)[0] in listed
+
+    totals = {name: table[name] for name in names if not part(name)}
+    summed = sum(totals.values())
+    spectrum = table["onoise_spectrum"]
+    if not np.allclose(summed, spectrum, rtol=1e-3, atol=0):
+        raise MeasureError("the contributions do not add up to onoise_spectrum (noise not squared?)")
+    return totals
+
+
+def read_values(text, need=()) -> dict[str, float]:
+    """Collect name = number lines from ngspice output, later lines winning."""
+    if not isinstance(text, str):
+        raise MeasureError(f"simulator output must be text, got {type(text).__name__}")
+    if isinstance(need, str):
+        need = (need,)
+
+    values = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+
+    for name in need:
+        if name not in values:
+            raise MeasureError(f"{name}: not found in the simulator output")
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{name}: value {values[name]} is not finite")
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def amplitude(t, x, freq, start, stop) -> float:
+    """Peak amplitude of the freq component of x(t) over [start, stop]."""
+    time = _series("t", t, minimum=2)
+    signal = _series("x", x, minimum=2)
+    _paired(("t", "x"), time, signal)
+    _increasing("t", time)
+
+    freq = _number("freq", freq)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if freq <= 0.0:
+        raise MeasureError(f"freq: {freq} Hz is not positive")
+    if stop <= start:
+        raise MeasureError(f"window: stop {stop} is not after start {start}")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(
+            f"window [{start}, {stop}] s lies outside the data [{time[0]}, {time[-1]}] s"
+        )
+
+    # Whole periods only
+    periods = (stop - start) * freq
+    whole = round(periods)
+    if whole < 1 or abs(periods - whole) > PERIOD_SLACK:
+        raise MeasureError(
+            f"window holds {periods:.4f} periods of {freq} Hz, not a whole number"
+        )
+
+    # Window on the native grid
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate((
+        [np.interp(start, time, signal)],
+        signal[inside],
+        [np.interp(stop, time, signal)],
+    ))
+
+    # Single-bin Fourier coefficient
+    phasor = values * np.exp(-2j * np.pi * freq * (grid - start))
+    integral = np.sum(0.5 * (phasor[1:] + phasor[:-1]) * np.diff(grid))
+    return float(2.0 / (stop - start) * abs(integral))
+
+
+# ----------------------------------------------------------------------------
+# RF figures
+# ----------------------------------------------------------------------------
+
+def gain_db(out_amplitude, in_amplitude) -> float:
+    """Voltage gain in dB from two amplitudes."""
+    out_amplitude = _number("out_amplitude", out_amplitude)
+    in_amplitude = _number("in_amplitude", in_amplitude)
+    if out_amplitude <= 0.0 or in_amplitude <= 0.0:
+        raise MeasureError(
+            f"gain: amplitudes must be positive, got {out_amplitude} over {in_amplitude}"
+        )
+    return 20.0 * math.log10(out_amplitude / in_amplitude)
+
+
+def s11_db(z, z0=Z0_DIFFERENTIAL):
+    """Input reflection in dB for impedance z against z0."""
+    z0 = _number("z0", z0)
+    if z0 <= 0.0:
+        raise MeasureError(f"z0: {z0} ohm is not positive")
+    impedance = _array("z", z, dtype=complex)
+
+    denominator = impedance + z0
+    if np.any(denominator == 0):
+        raise MeasureError("z: -z0 has no reflection coefficient")
+    reflection = np.abs((impedance - z0) / denominator)
+
+    # A perfect match would give log10(0), so hold it at the floor
+    level = 20.0 * np.log10(np.maximum(reflection, 10.0 ** (S11_FLOOR_DB / 20.0)))
+    return float(level) if impedance.ndim == 0 else level
+
+
+def noise_figure_db(total_output_psd, source_output_psd):
+    """Noise figure in dB from the total and source-resistor output noise."""
+    total = _array("total_output_psd", total_output_psd)
+    source = _array("source_output_psd", source_output_psd)
+    try:
+        total, source = np.broadcast_arrays(total, source)
+    except ValueError:
+        raise MeasureError(
+            f"noise: shapes {total.shape} and {source.shape} do not match"
+        ) from None
+
+    if np.any(source <= 0.0):
+        raise MeasureError("noise: the source part must be positive")
+    if np.any(source > total * (1.0 + NOISE_SLACK)):
+        raise MeasureError("noise: the source part exceeds the total output noise")
+
+    # Round-off within the slack can put the source part just above the
+    # total, so the ratio is held at 1 to avoid a negative noise figure.
+    figure = 10.0 * np.log10(np.maximum(total / source, 1.0))
+    return float(figure) if figure.ndim == 0 else figure
+
+
+def flatness_db(freq, gain_db, low=BAND_LOW_HZ, high=BAND_HIGH_HZ) -> float:
+    """In-band gain peak less in-band gain minimum."""
+    frequency = _series("freq", freq, minimum=2)
+    gain = _series("gain_db", gain_db, minimum=2)
+    _paired(("freq", "gain_db"), frequency, gain)
+    _increasing("freq", frequency)
+    low = _number("low", low)
+    high = _number("high", high)
+    if high <= low:
+        raise MeasureError(f"band: high {high} Hz is not above low {low} Hz")
+
+    # Sweep points at the band edges carry round-off from the simulator, so
+    # the edges are widened by one part in 1e9 to keep them in band.
+    band = (frequency >= low * (1.0 - EDGE_SLACK)) & (frequency <= high * (1.0 + EDGE_SLACK))
+    count = int(np.count_nonzero(band))
+    if count < BAND_POINTS:
+        raise MeasureError(
+            f"band: {count} points from {low} to {high} Hz, at least {BAND_POINTS} needed"
+        )
+    return float(gain[band].max() - gain[band].min())
+
+
+# ----------------------------------------------------------------------------
+# Tank and trim
+# ----------------------------------------------------------------------------
+
+def centre(freq, magnitude) -> float:
+    """Resonance frequency from a sampled magnitude, refined by a parabola in dB."""
+    frequency = _series("freq", freq, minimum=3)
+    level = _series("magnitude", magnitude, minimum=3)
+    _paired(("freq", "magnitude"), frequency, level)
+    _increasing("freq", frequency)
+    if np.any(level <= 0.0):
+        raise MeasureError("magnitude: values must be positive for a dB scale")
+
+    peak = int(np.argmax(level))
+    if peak == 0 or peak == level.size - 1:
+        end = "lower" if peak == 0 else "upper"
+        raise MeasureError(
+            f"centre: peak at the {end} end of the sweep ({frequency[peak]} Hz), "
+            f"the resonance lies outside it"
+        )
+
+    # Parabola vertex on unequal spacing
+    offset = frequency[peak - 1 : peak + 2] - frequency[peak]
+    decibel = 20.0 * np.log10(level[peak - 1 : peak + 2])
+    slope_low = (decibel[1] - decibel[0]) / (offset[1] - offset[0])
+    slope_high = (decibel[2] - decibel[1]) / (offset[2] - offset[1])
+    curvature = (slope_high - slope_low) / (offset[2] - offset[0])
+    vertex = 0.5 * (offset[0] + offset[1]) - slope_low / (2.0 * curvature)
+    return float(frequency[peak] + vertex)
+
+
+def steps(centres) -> tuple[float, float, float]:
+    """Least code-to-code fall and the margins around the trim tone."""
+    values = _series("centres", centres)
+    if values.size != CODES:
+        raise MeasureError(f"centres: expected {CODES}, one per code, got {values.size}")
+
+    falls = values[:-1] - values[1:]
+    min_step = float(falls.min())
+    margin_high = float(values[0] - TONE_HZ)
+    margin_low = float(TONE_HZ - values[-1])
+    return min_step, margin_high, margin_low
+
+
+# ----------------------------------------------------------------------------
+# Worst cases
+# ----------------------------------------------------------------------------
+
+def worst(values, larger_is_worse=True) -> tuple[int, float]:
+    """Index and value of the worst entry, the first one on a tie."""
+    series = _series("values", values)
+    index = int(np.argmax(series) if larger_is_worse else np.argmin(series))
+    return index, float(series[index])
+
+
+def least(named_values) -> tuple[str, float]:
+    """Name and value of the smallest entry, the first one on a tie."""
+    if not isinstance(named_values, Mapping):
+        raise MeasureError(f"expected a mapping of names to values, got {type(named_values).__name__}")
+    if not named_values:
+        raise MeasureError("no values")
+
+    checked = {name: _number(str(name), value) for name, value in named_values.items()}
+    name = min(checked, key=checked.__getitem__)
+    return name, checked[name]

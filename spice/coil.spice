@@ -1,0 +1,8 @@
+* ------------------------------------------------------------------
+* coil.spice  lumped coil model, Q of 10 at 2.44 GHz
+* ------------------------------------------------------------------
+
+.subckt coil a b params: l=1n
+L1 a mid {l}
+R1 mid b {2*3.14159265*2.44e9*l/10}
+.ends coil

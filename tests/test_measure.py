@@ -1,0 +1,562 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  checks of the testbench measurements
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from keitrim.measure import (
+    MeasureError,
+    amplitude,
+    centre,
+    flatness_db,
+    gain_db,
+    least,
+    noise_figure_db,
+    noise_contributions,
+    read_table,
+    read_values,
+    s11_db,
+    steps,
+    worst,
+)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_error_is_a_value_error():
+    assert issubclass(MeasureError, ValueError)
+
+
+# ----------------------------------------------------------------------------
+# read_table
+# ----------------------------------------------------------------------------
+
+def test_table_reads_names_and_columns():
+    table = read_table(CASES / "tran_short.txt")
+    assert list(table) == ["time", "v(outp)", "v(outn)"]
+    assert np.array_equal(table["time"], [0.0, 1e-11, 2e-11, 4e-11])
+    assert table["v(outp)"][1] == pytest.approx(0.900376991, rel=1e-12)
+    assert table["v(outn)"][3] == pytest.approx(0.898492042, rel=1e-12)
+    assert all(column.dtype == float for column in table.values())
+
+
+def test_table_accepts_a_string_path():
+    assert read_table(str(CASES / "tran_short.txt"))["time"].size == 4
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("ragged_row.txt", "line 3: 2 values under 3 names"),
+        ("no_header.txt", "line 1: no header"),
+        ("bad_number.txt", "line 3: unparsable number"),
+        ("one_row.txt", "too few data rows (1"),
+        ("complex_ac.txt", "heads two different columns"),
+        ("nan_value.txt", "line 3: value is not finite"),
+    ],
+)
+def test_garbled_table_raises(name, message):
+    with pytest.raises(MeasureError, match=message.replace("(", r"\(")):
+        read_table(CASES / name)
+
+
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("content", ["", "\n  \n"])
+def test_empty_table_raises(tmp_path, content):
+    path = tmp_path / "empty.txt"
+    path.write_text(content)
+    with pytest.raises(MeasureError, match="empty file"):
+        read_table(path)
+
+
+def test_header_without_rows_raises(tmp_path):
+    path = tmp_path / "header.txt"
+    path.write_text(" time v(out)\n")
+    with pytest.raises(MeasureError, match=r"too few data rows \(0"):
+        read_table(path)
+
+
+# ----------------------------------------------------------------------------
+# read_values
+# ----------------------------------------------------------------------------
+
+OUTPUT = """
+No. of Data Rows : 108
+vmax                =  1.197543e+00 at=  1.328000e-08
+tdel                =  9.960853e-10 targ=  5.099585e-08 trig=  4.999977e-08
+offset = -5
+fcentre = 3.2E+09
+ratio = .25
+Note: Simulation executed from .control section
+gain is = 12
+noise = 3.1dB
+vmax = 1.25e+00
+"""
+
+
+def test_values_are_read_from_output():
+    values = read_values(OUTPUT, need=("vmax", "tdel", "offset", "fcentre"))
+    assert values == {
+        "vmax": 1.25,
+        "tdel": 9.960853e-10,
+        "offset": -5.0,
+        "fcentre": 3.2e9,
+        "ratio": 0.25,
+    }
+
+
+def test_later_value_overrides():
+    assert read_values("a = 1\na = 2\n")["a"] == 2.0
+    assert read_values("a = 2\na = 1\n")["a"] == 1.0
+
+
+def test_single_required_name_as_string():
+    assert read_values("gain = 20.5", need="gain") == {"gain": 20.5}
+
+
+@pytest.mark.parametrize("need", [("gain",), ("vmax", "gain"), ("noise",)])
+def test_absent_required_name_raises(need):
+    with pytest.raises(MeasureError, match=r"\w+: not found"):
+        read_values(OUTPUT, need=need)
+
+
+@pytest.mark.parametrize("number", ["nan", "-nan", "inf", "-Inf"])
+def test_non_finite_required_value_raises(number):
+    text = f"gain = {number}\n"
+    assert not math.isfinite(read_values(text)["gain"])
+    with pytest.raises(MeasureError, match="gain: .*not finite"):
+        read_values(text, need=("gain",))
+
+
+@pytest.mark.parametrize("text", [None, b"gain = 1"])
+def test_output_that_is_not_text_raises(text):
+    with pytest.raises(MeasureError, match="must be text"):
+        read_values(text)
+
+
+# ----------------------------------------------------------------------------
+# amplitude
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def time_grid():
+    steps = np.random.default_rng(20).uniform(2e-12, 20e-12, 55000)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def baseband(time, shape=np.sin):
+    return (
+        0.9
+        + 0.3 * shape(2 * np.pi * 20e6 * time)
+        + 0.1 * np.sin(2 * np.pi * 40e6 * time + 0.7)
+        + 0.05 * np.sin(2 * np.pi * 2.4e9 * time)
+    )
+
+
+START = 41.3e-9
+STOP  = START + 10 / 20e6
+
+
+def test_grid_is_non_uniform(time_grid):
+    spacing = np.diff(time_grid)
+    assert spacing.max() > 5 * spacing.min()
+    assert time_grid[-1] > STOP
+
+
+@pytest.mark.parametrize("shape", [np.sin, np.cos])
+def test_amplitude_of_20_mhz_tone(time_grid, shape):
+    value = amplitude(time_grid, baseband(time_grid, shape), 20e6, START, STOP)
+    assert value == pytest.approx(0.3, rel=0.005)
+
+
+def test_amplitude_of_40_mhz_tone(time_grid):
+    value = amplitude(time_grid, baseband(time_grid), 40e6, START, STOP)
+    assert value == pytest.approx(0.1, rel=0.005)
+
+
+def test_window_ends_are_interpolated():
+    time = np.sort(np.random.default_rng(5).uniform(0.0, 120e-9, 400))
+    signal = 0.2 * np.sin(2 * np.pi * 20e6 * time + 0.3)
+    start, stop = 7.77e-9, 7.77e-9 + 2 / 20e6
+
+    # Reference trapezoid with the window ends as explicit samples
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    phasor = np.interp(grid, time, signal) * np.exp(-2j * np.pi * 20e6 * grid)
+    reference = abs(np.trapezoid(phasor, grid)) * 2 / (stop - start)
+
+    value = amplitude(time, signal, 20e6, start, stop)
+    assert value == pytest.approx(reference, rel=1e-9)
+    assert value == pytest.approx(0.2, rel=0.005)
+
+
+@pytest.mark.parametrize(
+    "start, stop",
+    [(-10e-9, -10e-9 + 200e-9), (START, 1e-6), (-1e-9, 1e-6)],
+)
+def test_window_outside_data_raises(time_grid, start, stop):
+    with pytest.raises(MeasureError, match="outside the data"):
+        amplitude(time_grid, baseband(time_grid), 20e6, start, stop)
+
+
+@pytest.mark.parametrize("periods", [2.5, 10.02, 0.5])
+def test_window_of_partial_periods_raises(time_grid, periods):
+    with pytest.raises(MeasureError, match="not a whole number"):
+        amplitude(time_grid, baseband(time_grid), 20e6, START, START + periods / 20e6)
+
+
+def test_window_within_one_percent_of_a_period_passes(time_grid):
+    value = amplitude(time_grid, baseband(time_grid), 20e6, START, START + 10.009 / 20e6)
+    assert value == pytest.approx(0.3, rel=0.005)
+
+
+def test_amplitude_rejects_bad_samples(time_grid):
+    signal = baseband(time_grid)
+    with pytest.raises(MeasureError, match="points"):
+        amplitude(time_grid[:-1], signal, 20e6, START, STOP)
+    with pytest.raises(MeasureError, match="x: entry 7 .*not finite"):
+        amplitude(time_grid, np.where(np.arange(signal.size) == 7, np.nan, signal), 20e6, START, STOP)
+    with pytest.raises(MeasureError, match="t: not increasing"):
+        amplitude(time_grid[::-1], signal, 20e6, START, STOP)
+    with pytest.raises(MeasureError, match="stop .* is not after start"):
+        amplitude(time_grid, signal, 20e6, STOP, START)
+    with pytest.raises(MeasureError, match="freq: .*not positive"):
+        amplitude(time_grid, signal, -20e6, START, STOP)
+
+
+# ----------------------------------------------------------------------------
+# gain_db
+# ----------------------------------------------------------------------------
+
+def test_gain_in_both_directions():
+    assert gain_db(0.6, 0.3) == pytest.approx(6.0206, abs=1e-4)
+    assert gain_db(0.3, 0.6) == pytest.approx(-6.0206, abs=1e-4)
+    assert gain_db(2.5, 0.025) == pytest.approx(40.0, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "out_amplitude, in_amplitude",
+    [(0.0, 1.0), (1.0, 0.0), (-1.0, 1.0), (1.0, -1.0), (math.nan, 1.0), (1.0, math.inf), (None, 1.0)],
+)
+def test_gain_rejects_bad_amplitudes(out_amplitude, in_amplitude):
+    with pytest.raises(MeasureError):
+        gain_db(out_amplitude, in_amplitude)
+
+
+# ----------------------------------------------------------------------------
+# s11_db
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize(
+    "z, expected",
+    [
+        (100.0, -200.0),
+        (200.0, 20 * math.log10(1 / 3)),
+        (50.0, 20 * math.log10(1 / 3)),
+        (100j, 0.0),
+        (-100j, 0.0),
+    ],
+)
+def test_s11_known_answers(z, expected):
+    assert s11_db(z) == pytest.approx(expected, abs=1e-9)
+
+
+def test_s11_value_of_one_third():
+    assert s11_db(200.0) == pytest.approx(-9.54, abs=0.005)
+
+
+def test_s11_other_reference():
+    assert s11_db(50.0, z0=50.0) == -200.0
+    assert s11_db(100.0, z0=50.0) == pytest.approx(20 * math.log10(1 / 3), abs=1e-9)
+
+
+def test_s11_array_keeps_shape():
+    level = s11_db(np.array([100.0, 200.0 + 0j, 50.0, 100j]))
+    assert isinstance(level, np.ndarray)
+    assert level == pytest.approx([-200.0, -9.542425, -9.542425, 0.0], abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "z, z0",
+    [(-100.0, 100.0), (complex(math.nan, 0), 100.0), ([], 100.0), ("100", 100.0), (100.0, 0.0), (100.0, -50.0)],
+)
+def test_s11_rejects_bad_input(z, z0):
+    with pytest.raises(MeasureError):
+        s11_db(z, z0)
+
+
+# ----------------------------------------------------------------------------
+# worst and least
+# ----------------------------------------------------------------------------
+
+def test_worst_in_both_orders():
+    values = [-9.1, -8.2, -12.5, -10.0]
+    assert worst(values) == (1, -8.2)
+    assert worst(values[::-1]) == (2, -8.2)
+    assert worst(values, larger_is_worse=False) == (2, -12.5)
+    assert worst(values[::-1], larger_is_worse=False) == (1, -12.5)
+
+
+def test_worst_tie_keeps_first():
+    assert worst([1.0, 3.0, 3.0]) == (1, 3.0)
+    assert worst([3.0, 1.0, 1.0], larger_is_worse=False) == (1, 1.0)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan], [math.inf, 1.0], None, [1.0, None]])
+def test_worst_rejects_bad_input(values):
+    with pytest.raises(MeasureError):
+        worst(values)
+
+
+def test_least_in_both_orders():
+    currents = {"quad_a": 2.1e-3, "quad_b": 1.7e-3, "quad_c": 1.9e-3}
+    assert least(currents) == ("quad_b", 1.7e-3)
+    assert least(dict(reversed(currents.items()))) == ("quad_b", 1.7e-3)
+    headroom = {"m1": 0.08, "m2": -0.02, "m3": 0.15}
+    assert least(headroom) == ("m2", -0.02)
+    assert least(dict(reversed(headroom.items()))) == ("m2", -0.02)
+
+
+def test_least_tie_keeps_first():
+    assert least({"m4": 0.1, "m1": 0.1, "m2": 0.3}) == ("m4", 0.1)
+
+
+@pytest.mark.parametrize(
+    "named_values",
+    [{}, {"m1": 0.1, "m2": math.nan}, {"m1": -math.inf}, {"m1": None}, [("m1", 0.1)]],
+)
+def test_least_rejects_bad_input(named_values):
+    with pytest.raises(MeasureError):
+        least(named_values)
+
+
+# ----------------------------------------------------------------------------
+# noise_figure_db
+# ----------------------------------------------------------------------------
+
+def test_noise_figure_known_answers():
+    assert noise_figure_db(2e-16, 1e-16) == pytest.approx(3.0103, abs=1e-4)
+    assert noise_figure_db(10e-16, 1e-16) == pytest.approx(10.0, abs=1e-9)
+    assert noise_figure_db(1e-16, 1e-16) == 0.0
+
+
+def test_noise_figure_over_frequency():
+    figure = noise_figure_db(np.array([4e-16, 2e-16]), np.array([1e-16, 1e-16]))
+    assert figure == pytest.approx([6.0206, 3.0103], abs=1e-4)
+
+
+def test_noise_figure_allows_round_off():
+    assert noise_figure_db(1e-16, 1e-16 * (1 + 5e-10)) == 0.0
+
+
+@pytest.mark.parametrize(
+    "total, source",
+    [
+        (1e-16, 1e-16 * (1 + 2e-9)),
+        (1e-16, 2e-16),
+        (1e-16, 0.0),
+        (1e-16, -1e-16),
+        (math.nan, 1e-16),
+        (1e-16, math.inf),
+        (None, 1e-16),
+        ([1e-16, 2e-16, 3e-16], [1e-16, 1e-16]),
+    ],
+)
+def test_noise_figure_rejects_bad_input(total, source):
+    with pytest.raises(MeasureError):
+        noise_figure_db(total, source)
+
+
+# ----------------------------------------------------------------------------
+# flatness_db
+# ----------------------------------------------------------------------------
+
+BAND = np.arange(2.390e9, 2.4955e9, 0.5e6)
+
+
+def ramp(frequency, rising=True):
+    slope = 3.0 / (2.4835e9 - 2.400e9)
+    gain = 18.0 + slope * (frequency - 2.400e9)
+    if not rising:
+        gain = 39.0 - gain
+    gain[frequency < 2.400e9] = 0.0
+    gain[frequency > 2.4835e9] = 40.0
+    return gain
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_flatness_keeps_band_only(rising):
+    assert flatness_db(BAND, ramp(BAND, rising)) == pytest.approx(3.0, abs=1e-6)
+
+
+def test_flatness_includes_band_edges():
+    frequency = np.array([2.399e9, 2.400e9, 2.42e9, 2.44e9, 2.46e9, 2.4835e9, 2.485e9])
+    gain = np.array([30.0, 17.0, 20.0, 20.5, 20.2, 21.5, 10.0])
+    assert flatness_db(frequency, gain) == pytest.approx(4.5, abs=1e-12)
+
+
+def test_flatness_edge_point_with_round_off():
+    frequency = np.linspace(2.400e9, 2.4835e9, 8)
+    frequency[-1] *= 1 + 1e-12
+    gain = np.array([20.0] * 7 + [22.0])
+    assert flatness_db(frequency, gain) == pytest.approx(2.0, abs=1e-12)
+
+
+def test_flatness_custom_band():
+    frequency = np.arange(1.0e9, 1.01e9, 1e6)
+    gain = np.arange(frequency.size, dtype=float)
+    assert flatness_db(frequency, gain, low=1.002e9, high=1.006e9) == pytest.approx(4.0)
+
+
+def test_flatness_needs_five_points_in_band():
+    frequency = np.array([2.39e9, 2.40e9, 2.42e9, 2.44e9, 2.46e9, 2.49e9])
+    with pytest.raises(MeasureError, match="4 points"):
+        flatness_db(frequency, np.arange(6.0))
+    frequency[-1] = 2.48e9
+    assert flatness_db(frequency, np.arange(6.0)) == pytest.approx(4.0)
+
+
+def test_flatness_rejects_bad_input():
+    with pytest.raises(MeasureError, match="freq: not increasing"):
+        flatness_db(BAND[::-1], ramp(BAND))
+    with pytest.raises(MeasureError, match="points"):
+        flatness_db(BAND, ramp(BAND)[:-1])
+    with pytest.raises(MeasureError, match="not finite"):
+        flatness_db(BAND, np.where(BAND > 2.44e9, np.nan, 20.0))
+    with pytest.raises(MeasureError, match="not above low"):
+        flatness_db(BAND, ramp(BAND), low=2.48e9, high=2.40e9)
+
+
+# ----------------------------------------------------------------------------
+# centre
+# ----------------------------------------------------------------------------
+
+INDUCTANCE  = 2.0e-9
+CAPACITANCE = 2.1e-12
+RESISTANCE  = 500.0
+RESONANCE   = 1 / (2 * math.pi * math.sqrt(INDUCTANCE * CAPACITANCE))
+
+
+def tank(frequency):
+    omega = 2 * np.pi * frequency
+    admittance = 1 / RESISTANCE + 1j * omega * CAPACITANCE + 1 / (1j * omega * INDUCTANCE)
+    return np.abs(1 / admittance)
+
+
+@pytest.mark.parametrize("offset", [0.2e6, 0.37e6, 0.5e6])
+def test_centre_of_parallel_rlc(offset):
+    frequency = np.arange(2.30e9, 2.60e9, 1e6) + offset
+    assert np.min(np.abs(frequency - RESONANCE)) > 0.1e6
+    assert centre(frequency, tank(frequency)) == pytest.approx(RESONANCE, abs=0.2e6)
+
+
+def test_centre_on_unequal_steps():
+    frequency = np.sort(np.random.default_rng(3).uniform(2.35e9, 2.55e9, 300))
+    assert centre(frequency, tank(frequency)) == pytest.approx(RESONANCE, abs=0.2e6)
+
+
+@pytest.mark.parametrize(
+    "low, high, end",
+    [(2.30e9, 2.44e9, "upper"), (2.47e9, 2.60e9, "lower")],
+)
+def test_centre_outside_sweep_raises(low, high, end):
+    frequency = np.arange(low, high, 1e6)
+    with pytest.raises(MeasureError, match=f"{end} end"):
+        centre(frequency, tank(frequency))
+
+
+def test_centre_rejects_bad_input():
+    frequency = np.arange(2.40e9, 2.50e9, 1e6)
+    magnitude = tank(frequency)
+    with pytest.raises(MeasureError, match="positive"):
+        centre(frequency, magnitude - magnitude.min())
+    with pytest.raises(MeasureError, match="not increasing"):
+        centre(frequency[::-1], magnitude)
+    with pytest.raises(MeasureError, match="points"):
+        centre(frequency[:2], magnitude[:2])
+    with pytest.raises(MeasureError, match="complex"):
+        centre(frequency, magnitude.astype(complex))
+
+
+# ----------------------------------------------------------------------------
+# steps
+# ----------------------------------------------------------------------------
+
+FALLING = [2.560e9, 2.530e9, 2.498e9, 2.470e9, 2.440e9, 2.413e9, 2.388e9, 2.360e9]
+
+
+def test_steps_of_monotonic_centres():
+    min_step, margin_high, margin_low = steps(FALLING)
+    assert min_step == pytest.approx(25e6, abs=1.0)
+    assert margin_high == pytest.approx(118e6, abs=1.0)
+    assert margin_low == pytest.approx(82e6, abs=1.0)
+
+
+def test_steps_in_rising_order():
+    min_step, margin_high, margin_low = steps(FALLING[::-1])
+    assert min_step == pytest.approx(-32e6, abs=1.0)
+    assert margin_high == pytest.approx(-82e6, abs=1.0)
+    assert margin_low == pytest.approx(-118e6, abs=1.0)
+
+
+@pytest.mark.parametrize("code, fall", [(1, -4e6), (5, -6e6)])
+def test_steps_with_one_reversal(code, fall):
+    centres = list(FALLING)
+    centres[code + 1] = centres[code] - fall
+    min_step, margin_high, margin_low = steps(centres)
+    assert min_step == pytest.approx(fall, abs=1.0)
+    assert margin_high == pytest.approx(118e6, abs=1.0)
+    assert margin_low == pytest.approx(82e6, abs=1.0)
+
+
+def test_steps_range_below_tone():
+    centres = [value - 0.2e9 for value in FALLING]
+    min_step, margin_high, margin_low = steps(centres)
+    assert min_step == pytest.approx(25e6, abs=1.0)
+    assert margin_high < 0 < margin_low
+
+
+@pytest.mark.parametrize(
+    "centres",
+    [FALLING[:7], FALLING + [2.33e9], [], FALLING[:7] + [math.nan], None],
+)
+def test_steps_rejects_bad_input(centres):
+    with pytest.raises(MeasureError):
+        steps(centres)
+
+
+# ----------------------------------------------------------------------------
+# Noise summary
+# ----------------------------------------------------------------------------
+
+def test_repeated_scale_is_read_once():
+    table = read_table(CASES / "noise_summary.txt")
+    assert list(table).count("frequency") == 1
+    assert table["frequency"][1] == pytest.approx(2.44e9)
+
+
+def test_noise_contributions_keep_totals_only():
+    parts = noise_contributions(read_table(CASES / "noise_summary.txt"))
+    assert sorted(parts) == ["onoise.m.xm1.msky130_fd_pr__nfet_01v8", "onoise_r.xl.r1", "onoise_rrf_p"]
+    assert parts["onoise_rrf_p"][1] == pytest.approx(2.0e-18)
+    assert noise_figure_db(6.0e-18, parts["onoise_rrf_p"][1]) == pytest.approx(10 * math.log10(3))
+
+
+def test_noise_contributions_that_miss_the_total_raise():
+    table = read_table(CASES / "noise_summary.txt")
+    table["onoise_spectrum"] = table["onoise_spectrum"] ** 0.5
+    with pytest.raises(MeasureError, match="do not add up"):
+        noise_contributions(table)
+
+
+def test_noise_contributions_need_a_summary():
+    table = read_table(CASES / "tran_short.txt")
+    with pytest.raises(MeasureError, match="no noise summary"):
+        noise_contributions(table)
