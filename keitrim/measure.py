@@ -207,24 +207,37 @@ def read_values(text, need=()) -> dict[str, float]:
 # Waveforms
 # ----------------------------------------------------------------------------
 
-def amplitude(t, x, freq, start, stop) -> float:
-    """Peak amplitude of the freq component of x(t) over [start, stop]."""
+def _window(t, x, start, stop) -> tuple[np.ndarray, np.ndarray]:
+    """Samples of x(t) over [start, stop] on the native grid, with the ends interpolated."""
     time = _series("t", t, minimum=2)
     signal = _series("x", x, minimum=2)
     _paired(("t", "x"), time, signal)
     _increasing("t", time)
-
-    freq = _number("freq", freq)
     start = _number("start", start)
     stop = _number("stop", stop)
-    if freq <= 0.0:
-        raise MeasureError(f"freq: {freq} Hz is not positive")
     if stop <= start:
         raise MeasureError(f"window: stop {stop} is not after start {start}")
     if start < time[0] or stop > time[-1]:
         raise MeasureError(
             f"window [{start}, {stop}] s lies outside the data [{time[0]}, {time[-1]}] s"
         )
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate((
+        [np.interp(start, time, signal)],
+        signal[inside],
+        [np.interp(stop, time, signal)],
+    ))
+    return grid, values
+
+
+def amplitude(t, x, freq, start, stop) -> float:
+    """Peak amplitude of the freq component of x(t) over [start, stop]."""
+    grid, values = _window(t, x, start, stop)
+    start, stop = grid[0], grid[-1]
+    freq = _number("freq", freq)
+    if freq <= 0.0:
+        raise MeasureError(f"freq: {freq} Hz is not positive")
 
     # Whole periods only
     periods = (stop - start) * freq
@@ -234,19 +247,31 @@ def amplitude(t, x, freq, start, stop) -> float:
             f"window holds {periods:.4f} periods of {freq} Hz, not a whole number"
         )
 
-    # Window on the native grid
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.concatenate((
-        [np.interp(start, time, signal)],
-        signal[inside],
-        [np.interp(stop, time, signal)],
-    ))
-
     # Single-bin Fourier coefficient
     phasor = values * np.exp(-2j * np.pi * freq * (grid - start))
     integral = np.sum(0.5 * (phasor[1:] + phasor[:-1]) * np.diff(grid))
     return float(2.0 / (stop - start) * abs(integral))
+
+
+def mean(t, x, start, stop) -> float:
+    """Mean of x(t) over [start, stop], by the trapezoidal rule."""
+    grid, values = _window(t, x, start, stop)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (grid[-1] - grid[0]))
+
+
+def headroom_pct(t, x, freq, start, stop) -> float:
+    """How far the mean of x lies above the peak of its freq component, in percent of that peak.
+
+    For a quad current with the RF signal at freq, a negative figure means
+    that the signal's trough would take the current below zero.
+    """
+    dc = mean(t, x, start, stop)
+    peak = amplitude(t, x, freq, start, stop)
+    if dc <= 0.0:
+        raise MeasureError(f"mean {dc} is not positive")
+    if peak <= 1e-3 * dc:
+        raise MeasureError(f"the {freq} Hz component is {peak}, too small against the mean {dc} to judge")
+    return float(100.0 * (dc / peak - 1.0))
 
 
 # ----------------------------------------------------------------------------

@@ -15,6 +15,8 @@ from keitrim.measure import (
     flatness_db,
     gain_db,
     least,
+    headroom_pct,
+    mean,
     noise_figure_db,
     noise_contributions,
     read_table,
@@ -560,3 +562,73 @@ def test_noise_contributions_need_a_summary():
     table = read_table(CASES / "tran_short.txt")
     with pytest.raises(MeasureError, match="no noise summary"):
         noise_contributions(table)
+
+
+# ----------------------------------------------------------------------------
+# mean and headroom of a quad current
+# ----------------------------------------------------------------------------
+
+RF = 2.452e9
+LO_PERIOD = 1 / 2.432e9
+QSTART = 20e-9
+QSTOP = QSTART + 245 / RF  # 245 RF periods
+
+
+def quad_like(time, dc=600e-6, rf=500e-6, dip=400e-6):
+    """A quad current: a mean, the RF signal, and a dip at each LO crossing (twice the LO rate)."""
+    return (dc + rf * np.sin(2 * np.pi * RF * time)
+            - dip * np.cos(2 * np.pi * 2 * time / LO_PERIOD) ** 8)
+
+
+def test_mean_of_a_constant_and_a_sine(time_grid):
+    current = 600e-6 + 500e-6 * np.sin(2 * np.pi * RF * time_grid)
+    assert mean(time_grid, current, QSTART, QSTOP) == pytest.approx(600e-6, abs=1e-6)
+
+
+def test_mean_of_a_ramp_is_its_middle(time_grid):
+    assert mean(time_grid, time_grid, 10e-9, 30e-9) == pytest.approx(20e-9, rel=1e-9)
+
+
+def test_headroom_of_20_pct(time_grid):
+    current = quad_like(time_grid, dip=0.0)
+    assert headroom_pct(time_grid, current, RF, QSTART, QSTOP) == pytest.approx(20.0, abs=0.5)
+
+
+def test_headroom_with_dc_and_signal_swapped_is_negative(time_grid):
+    current = quad_like(time_grid, dc=500e-6, rf=600e-6, dip=0.0)
+    assert headroom_pct(time_grid, current, RF, QSTART, QSTOP) == pytest.approx(-16.67, abs=0.5)
+
+
+def test_headroom_of_a_signal_twice_as_large(time_grid):
+    current = quad_like(time_grid, rf=1000e-6, dip=0.0)
+    assert headroom_pct(time_grid, current, RF, QSTART, QSTOP) == pytest.approx(-40.0, abs=0.5)
+
+
+def test_headroom_ignores_the_crossing_dips_but_their_mean(time_grid):
+    # cos^8 has a mean of 35/128, so the dips take 109 uA from the mean
+    current = quad_like(time_grid)
+    expected = 100 * ((600e-6 - 400e-6 * 35 / 128) / 500e-6 - 1)
+    assert headroom_pct(time_grid, current, RF, QSTART, QSTOP) == pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("start, stop", [(20e-9, 10e-9), (-1.0, 20e-9), (20e-9, 1.0),
+                                         (math.nan, 20e-9)])
+def test_mean_rejects_bad_windows(time_grid, start, stop):
+    with pytest.raises(MeasureError):
+        mean(time_grid, quad_like(time_grid), start, stop)
+
+
+def test_mean_and_headroom_reject_garbled_samples(time_grid):
+    current = quad_like(time_grid)
+    current[1000] = math.nan
+    with pytest.raises(MeasureError):
+        mean(time_grid, current, QSTART, QSTOP)
+    with pytest.raises(MeasureError):
+        headroom_pct(time_grid[::-1], quad_like(time_grid), RF, QSTART, QSTOP)
+
+
+def test_headroom_rejects_a_dead_current(time_grid):
+    with pytest.raises(MeasureError):
+        headroom_pct(time_grid, np.zeros_like(time_grid), RF, QSTART, QSTOP)
+    with pytest.raises(MeasureError):
+        headroom_pct(time_grid, np.full_like(time_grid, 1e-3), RF, QSTART, QSTOP)

@@ -1,0 +1,192 @@
+======================================
+keitrimreceiver design review record
+======================================
+
+The findings of the design review of the first plan (Design review of the
+first plan, its findings table) and of its second reading, each with the
+failing case in short, its severity, the fix in the design, the test or
+run that covers it, and its status. A run named ``readme_B_C`` or
+``reviewN_B_C`` is ``signoff sim signoff/keitrimreceiver.toml B --corner C
+--out build/signoff/readme_B_C`` (or ``reviewN_B_C``) on the schematic, with
+the ``--at`` settings given; none is a layout run, since no cell is drawn
+yet. Rows still open stand in ``signoff/pending``.
+
+First review
+============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 22 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 1
+     - A high-Rp tank gives 29 to 36 dB of LNA gain and an input P1dB
+       near -33 dBm.
+     - serious
+     - Tank of 0.85 nH and about 5 pF per side, Rp near 120 ohm;
+       M1 at 1.5 mA per side.
+     - lna_band prints the LNA gain (tank over available input) at each
+       supply and temperature; the model p1db row.
+     - LNA gain 16.0 dB at tt_27C_1v80, 27 C, 1.8 V (run
+       review1_lna_band_tt_27C_1v80, ``--at temp=27 --at vdd=1.8``);
+       18.06 dB at ff_n40C_1v98, -40 C, 1.98 V (run
+       readme_lna_band_ff_n40C_1v98). Met. The p1db row waits for the
+       model (pending).
+   * - 2
+     - The signal current cuts off the bled quad at high input.
+     - serious
+     - Gm pair with poly degeneration, PMOS bleed, quad current per gm
+       drain printed by the chain.
+     - Chain at -25 dBm and -22 dBm at ff_n40C_1v98 printing the least
+       quad current (the sum of the two quad devices on a gm drain) and
+       the headroom of its mean over the peak of its RF signal current.
+     - Met: headroom 77.8 % at -25 dBm and 28.3 % at -22 dBm, against the
+       plan's 20 % (run review2_chain_ff_n40C_1v98, ``--at
+       prf=-25,-22``); gain 25.12 and 25.05 dB against 25.16 dB at
+       -40 dBm. The least instant current, 0.068 and 0.0093 uA, is set
+       by the LO crossings, not the signal (design notes, Quad current
+       dip at the LO crossings).
+   * - 3
+     - A low-gm, high-Rp LNA gives 4.8 dB NF at tt and 6 dB at
+       ss_85C_1v62.
+     - serious
+     - Same as 1: low-Rp tank, M1 at a normal gm.
+     - lna_noise at every corner, with the shares of M1, M2, coils, tank,
+       input network, bias and mixer.
+     - Met: 2.55 dB at tt_27C_1v80 (M1 12.6 %, coils 26.7 % of the
+       output noise) and 3.25 dB at ss_85C_1v62, the worst (runs
+       readme_lna_noise_tt_27C_1v80 and readme_lna_noise_ss_85C_1v62).
+   * - 4
+     - A loaded input Q of 3 leaves S11 near -7.5 dB at the band edges
+       over the capacitor corners.
+     - serious
+     - Lg 9.6 nH and Ls 0.85 nH per side with Cex, sized for the plan's
+       loaded input Q of about 1.6.
+     - lna_match at every corner, with S11 at each band edge.
+     - Met: worst -12.8 dB at the low edge at ss_85C_1v62 (run
+       readme_lna_match_ss_85C_1v62); -22.0 dB at the high edge at
+       ff_n40C_1v98 (run readme_lna_match_ff_n40C_1v98).
+   * - 5
+     - Corners that pair the passives in the benign direction hide
+       about 2.5 dB of gain or of compression.
+     - serious
+     - The locked corners pair the passives as the review asks; the
+       mixer gain rests on a poly ratio (load over degeneration).
+     - The locked corners in every run; crossing runs of chain,
+       lna_noise and the model as make targets.
+     - The locked corners: met, every bench runs at all four. The
+       crossing runs of chain and lna_noise are ``make crossings`` (five
+       corners: ss and ff at 85 C, 1.62 V with high passives, ss at
+       -40 C and ff at -40 C, 1.98 V with low passives, ff at 85 C,
+       1.62 V with low passives): gain at least 20.20 dB and NF at most
+       3.31 dB, but the quad is near triode at 85 C with high passives
+       (-14.8 mV at ss), open (pending, crossing_quad_headroom). The
+       model's crossing run waits for the model (pending,
+       crossing_runs).
+   * - 6
+     - Fixed bias voltages leave the gm drain and M1 near triode at
+       ss_n40C_1v62.
+     - serious
+     - lna_vcas and lo_vcm from replicas in the bias cell; the lo_vcm
+       replica holds the gm drain about 0.1 V above Vdsat.
+     - Chain at every corner printing the least Vds - Vdsat of the gm,
+       quad and M1 devices over the run.
+     - Met at ss_n40C_1v62: gm 95 mV, quad 109 mV, M1 520 mV (run
+       readme_chain_ss_n40C_1v62); the least gm margin is 43 mV at
+       ss_85C_1v62 (run readme_chain_ss_85C_1v62).
+   * - 7
+     - Kind models runs no DRC, LVS or extraction of the drawn core.
+     - serious
+     - lna_core gets a configuration of kind analog of its own.
+     - signoff run on the lna_core configuration; the planted layout
+       fault fails there.
+     - Not built yet: lna_core is not drawn (pending, lna_core_layout
+       and fault_layout).
+   * - 8
+     - The trim procedure accepted dead or garbled readings.
+     - serious
+     - The procedure raises on missing, non-finite and non-positive
+       readings, on a count other than eight and on a spread under
+       0.5 dB, and flags an end code.
+     - ``tests/test_trim.py``: flat readings, NaN at each code, negative
+       and zero readings, a peak at each end, ties and unequal values in
+       both orders.
+     - Met: the pytest cases pass (``make test``).
+   * - 9
+     - The MIM spread leaves less than half a step of margin at the ends
+       of the bank.
+     - minor
+     - Bank span 2.22 to 2.69 GHz at tt_27C_1v80.
+     - tank at every corner, printing the margins of codes 0 and 7 to
+       2.442 GHz.
+     - Margins held: the least is 82.8 MHz (code 7, ss_85C_1v62, run
+       readme_tank_ss_85C_1v62) and 108 MHz (code 0, ss_n40C_1v62, run
+       readme_tank_ss_n40C_1v62). The step target of 65 MHz or less is
+       missed from code 0 to code 1 (84.5 MHz at tt_27C_1v80); no row
+       bounds it (see the design notes, Tank step from code 0 to
+       code 1).
+   * - 10
+     - An LO that starts at a rail leaves the buffer unbalanced into the
+       measurement window.
+     - minor
+     - The bench LO starts at its mean level.
+     - Chain prints the gain over 20 to 70 ns and 70 to 120 ns.
+     - Met: they agree within 0.014 dB at every corner (runs
+       readme_chain_*).
+   * - 11
+     - The CI estimate left out the planted faults.
+     - minor
+     - Faults aimed at the tank and lna_match benches.
+     - CPU time of each bench recorded from the first whole run.
+     - CPU time of each bench at tt_27C_1v80, from single-bench runs
+       (``/usr/bin/time`` around ``signoff sim ... --out
+       build/signoff/cpu_BENCH_tt_27C_1v80``), not from a whole run:
+       chain 21.5 s, lna_noise 4.8 s, lna_match 5.7 s, lna_band 11.1 s
+       (four supply and temperature points), tank 3.8 s, offset 150 s
+       (30 samples, typical only); about 340 s for the four corners. The
+       faults are not built yet (pending, fault_tank and
+       fault_lna_match).
+   * - 12
+     - A .noise with the quad held in one state overstates the flicker
+       noise.
+     - minor (stretch rows)
+     - Transfers from .ac at about 16 LO phases.
+     - pytest cases with a square-wave transfer and a known duty error.
+     - Not built yet (pending, rx_noise_bench).
+   * - 13
+     - Small poly load resistors give too much offset.
+     - minor
+     - Load resistors of res_high_po 2.85 um by 10 um (28.5 um2 each).
+     - The output_offset row, 30 mismatch samples at tt_27C_1v80.
+     - Met: 3 sigma 14.8 mV (run readme_offset_tt_27C_1v80).
+
+Second reading
+==============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 22 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 1
+     - Extraction with capacitance only leaves out the metal and via
+       resistance in series with the tank (about 0.5 ohm of wiring takes
+       the coil's parallel resistance from 130 to 94 ohm at 2.44 GHz), so
+       an extracted row can pass while the drawn core loses gain and NF.
+     - serious
+     - lna_core is extracted with resistance as well as capacitance, or
+       series resistors calculated from the drawn metal and vias are put
+       in the tank, switch and source paths of every extracted row. The
+       rule stands in lna_core's schematic.
+     - The extracted rows, once lna_core is drawn.
+     - Not built yet: lna_core is not drawn (pending, lna_core_layout).
