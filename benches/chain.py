@@ -11,51 +11,65 @@ from keitrim import measure
 
 from benches import common
 
-IF = 20e6
-RF = 2.452e9
-PRF = -40.0  # dBm available; signoff sim --at prf=-25 sets another level
+RF = 2.452e9        # tone; the LO of lo_running.sp is 2.432 GHz
+IF = 20e6           # RF less LO
+PRF = -40.0         # dBm available; signoff sim --at prf=-25 sets another level
+START, STOP = 20e-9, 120e-9   # measurement window, after the LO coupling has settled
+MIDDLE = 70e-9
 
 
 def available(prf):
     """Available input amplitude of a prf dBm source of 100 ohm: the voltage across a matched load,
     sqrt(2 R P), which is half the differential EMF, and so the EMF amplitude of each side."""
     if not numpy.isfinite(prf):
-        raise ValueError(f"input power {prf} dBm is not a number")
+        raise measure.MeasureError(f"input power {prf} dBm is not a number")
     return (2 * 100 * 1e-3 * 10 ** (prf / 10)) ** 0.5
 
 
 def chain(corner):
-    prf = float(os.environ.get("SIGNOFF_PRF", PRF))
+    try:
+        prf = float(os.environ.get("SIGNOFF_PRF", PRF))
+    except ValueError:
+        raise measure.MeasureError(f"SIGNOFF_PRF={os.environ['SIGNOFF_PRF']} is not a number") from None
+    vavail = available(prf)
     chosen = common.trim_code(corner)
-    common.ngspice(corner, "chain", common.deck(corner, "benches/chain.sp", {"code": chosen.code, "prf": prf}))
+    common.ngspice(corner, "chain", common.deck(corner, "benches/chain.sp",
+                                                {"code": chosen.code, "frf": RF, "vavail": vavail}))
     table = measure.read_table(corner.folder / "chain.txt")
     time, baseband = table["time"], table["v(bb_p)"] - table["v(bb_n)"]
 
     def gain(start, stop):
-        return measure.gain_db(measure.amplitude(time, baseband, IF, start, stop), available(prf))
+        return measure.gain_db(measure.amplitude(time, baseband, IF, start, stop), vavail)
 
-    # supply current over the gain window, by the trapezoidal rule
-    window = time >= 20e-9
-    current = -numpy.trapezoid(table["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
+    # supply current over the window, by the trapezoidal rule
+    current = -measure.mean(time, table["i(vdd)"], START, STOP)
 
-    # quad current per gm drain: least instant value (LO crossings and signal), and the headroom
-    # of its mean over the peak of its RF signal current, over 245 RF periods from 20 ns
-    quad = {name: table[name].min() for name in table if name.startswith("quad_id_")}
-    stop = 20e-9 + 245 / RF
-    headroom = {name: measure.headroom_pct(time, table[name], RF, 20e-9, stop) for name in quad}
-    margins = {group: {name: table[name].min() for name in table if name.startswith(f"{group}_sat_")}
+    # quad current per gm drain: least instant value over the whole run (it falls at the LO
+    # crossings), and the headroom of its mean over the peak of its RF signal current, over
+    # 245 RF periods from the window's start
+    quad = {name: table[name] for name in table if name.startswith("quad_id_")}
+    headroom = {name: measure.headroom_pct(time, q, RF, START, START + 245 / RF) for name, q in quad.items()}
+
+    # Vds - Vdsat of the gm, quad and M1 devices: least over the whole run from 0 ns, which holds
+    # the operating point (the LO at its mean level, both quad gates equal: a crossing held
+    # still), and least over the window with the LO running
+    running = time >= START
+    margins = {group: {name: table[name] for name in table if name.startswith(f"{group}_sat_")}
                for group in ("gm", "quad", "m1")}
-    return {
+    figures = {
         "code": chosen.code,
         "code_at_end": int(chosen.at_end),
-        "gain_db": gain(20e-9, 120e-9),
-        "gain_early_db": gain(20e-9, 70e-9),
-        "gain_late_db": gain(70e-9, 120e-9),
+        "gain_db": gain(START, STOP),
+        "gain_early_db": gain(START, MIDDLE),
+        "gain_late_db": gain(MIDDLE, STOP),
         "power_mw": 1e3 * corner.vdd * current,
-        "quad_min_ua": 1e6 * measure.least(quad)[1],
+        "quad_min_ua": 1e6 * measure.least({name: q.min() for name, q in quad.items()})[1],
         "quad_headroom_pct": measure.least(headroom)[1],
-        **{f"{group}_sat_mv": 1e3 * measure.least(devices)[1] for group, devices in margins.items()},
     }
+    for group, devices in margins.items():
+        figures[f"{group}_sat_mv"] = 1e3 * measure.least({n: v.min() for n, v in devices.items()})[1]
+        figures[f"{group}_sat_run_mv"] = 1e3 * measure.least({n: v[running].min() for n, v in devices.items()})[1]
+    return figures
 
 
 if __name__ == "__main__":

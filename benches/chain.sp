@@ -3,10 +3,8 @@
 .include fixture.sp
 .include lo_running.sp
 
-* RF tone at prf dBm available from 100 ohm differential (prf is set by the driver);
-* each side's EMF amplitude is half the differential EMF, sqrt(2 R P) with R = 100 ohm
-.param frf=2.452g
-.param vavail={sqrt(2*100*1e-3*10**(prf/10))}
+* RF tone from 100 ohm differential; the driver sets frf and vavail, each side's EMF
+* amplitude, which is half the differential EMF (sqrt(2 R P) for P available)
 vrf_p erf_p 0 sin(0 {vavail} {frf})
 vrf_n erf_n 0 sin(0 {-vavail} {frf})
 

@@ -31,7 +31,7 @@ The chain deck printed the available input amplitude with ``echo
 $&vavail``, and ngspice stopped with "no such variable" because a
 ``.param`` is not a front-end variable. The available voltage is now
 computed in ``benches/chain.py`` from the input power (see 1.6 for the
-level itself), and the deck only receives the power as a parameter.
+level itself), and the deck receives it as a parameter.
 
 1.4 Offset deck with an unknown subcircuit
 ------------------------------------------
@@ -66,9 +66,9 @@ baseband amplitude by half of that same EMF and the chain is linear there,
 but a run at a stated high level (design review finding 2) would have
 been 6 dB too gentle. Cause: the available voltage across a matched load,
 sqrt(2 R P), was taken as the whole differential EMF. Fix: each side's
-EMF amplitude is now sqrt(2 R P), half the differential EMF, in both
-``benches/chain.sp`` and ``benches/chain.py``, and ``tests/test_chain.py``
-checks 4.47 mV at -40 dBm.
+EMF amplitude is now sqrt(2 R P), half the differential EMF, computed
+once in ``benches/chain.py`` and passed to the deck, and
+``tests/test_chain.py`` checks 4.47 mV at -40 dBm.
 
 1.7 Least quad current mixes the LO crossings with the signal
 -------------------------------------------------------------
@@ -87,23 +87,44 @@ of that peak (``measure.headroom_pct``, with tests of a known 20 % case,
 the same case with mean and peak swapped, a signal twice as large and
 crossing dips added). The instant figure stays printed as ``quad_min_ua``.
 
+1.8 Operating margins over the whole run
+----------------------------------------
+
+The chain's least Vds - Vdsat of the gm, quad and M1 devices is taken
+over the whole run from 0 ns, so it holds the operating point at 0 ns
+(the LO at its mean level, both quad gates equal), the first 20 ns of
+settling and the measurement window. Reading the saved margins showed
+that the gm figure (``gm_sat_mv``) is set by that operating point in every
+-40 dBm run, not by the running LO, which the figure's description had
+not said. The chain now also prints the least over the window alone
+(``*_sat_run_mv``, 20 to 120 ns); the whole-run figure stays, as the
+stricter one. The chain's deck now takes the tone's frequency and
+amplitude from ``benches/chain.py``, so the available-voltage formula
+stands in one place.
+
 2 Circuit
 =========
 
-2.1 Mixer gm drain below Vdsat at the LO crossings
---------------------------------------------------
+2.1 Mixer gm drain below Vdsat
+------------------------------
 
 With the quad gate bias ``lo_vcm`` from a replica that copied only the
 quad's gate-source voltage, the chain at tt_27C_1v80 printed a least
-Vds - Vdsat of the gm devices of -25 mV: at each LO crossing the quad
-sources fall, and the gm drains followed them into triode. Cause: the
-replica put the gm drain at Vdsat of the gm device, with no margin for
-the crossing dip. Fix: a poly resistor (RVcm, 1 um by 10 um) in the
-replica's gm leg lifts ``lo_vcm`` so that the gm drain sits about 0.1 V
-above Vdsat. After the fix the chain printed gm_sat_mv of 83 at
-tt_27C_1v80, 43 at ss_85C_1v62, 95 at ss_n40C_1v62 and 137 at
-ff_n40C_1v98 (runs readme_chain_<corner>, single-bench ``signoff sim``
-runs of the schematic, named as in the README).
+Vds - Vdsat of the gm devices of -25 mV. Cause: the replica put the gm
+drain at Vdsat of the gm device, with no margin for the state where both
+quad gates sit at their common mode and the quad's sources, the gm drains,
+are lowest. Fix: a poly resistor (RVcm, 1 um by 10 um) in the replica's gm
+leg lifts ``lo_vcm`` so that the gm drain sits about 0.1 V above Vdsat.
+
+The figure is the least over the whole run from 0 ns (1.8). After the
+fix it is 83 mV at tt_27C_1v80, 43 mV at ss_85C_1v62, 95 mV at
+ss_n40C_1v62 and 137 mV at ff_n40C_1v98 (runs readme_chain_<corner>,
+single-bench ``signoff sim`` runs of the schematic, named as in the
+README), and in each run that least falls at the operating point at
+0 ns, where the LO sits at its mean level: a crossing held still, which
+is also the state with the LO stopped. With the LO running (20 to 120 ns)
+the least is 193, 129, 216 and 268 mV (``gm_sat_run_mv``, same runs).
+Where the least of the first, failing run fell was not recorded.
 
 2.2 Quad current dip at the LO crossings
 ----------------------------------------

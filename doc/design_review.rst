@@ -96,9 +96,12 @@ First review
        replica holds the gm drain about 0.1 V above Vdsat.
      - Chain at every corner printing the least Vds - Vdsat of the gm,
        quad and M1 devices over the run.
-     - Met at ss_n40C_1v62: gm 95 mV, quad 109 mV, M1 520 mV (run
-       readme_chain_ss_n40C_1v62); the least gm margin is 43 mV at
-       ss_85C_1v62 (run readme_chain_ss_85C_1v62).
+     - Met at ss_n40C_1v62: gm 95 mV, quad 109 mV, M1 520 mV, least over
+       the run from 0 ns (run readme_chain_ss_n40C_1v62); the least gm
+       margin is 43 mV at ss_85C_1v62 (run readme_chain_ss_85C_1v62). The
+       gm figure falls at the operating point at 0 ns, with the LO at its
+       mean level; with the LO running it is 216 mV and 129 mV (design
+       notes, Operating margins over the whole run).
    * - 7
      - Kind models runs no DRC, LVS or extraction of the drawn core.
      - serious

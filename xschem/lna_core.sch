@@ -7,7 +7,7 @@ E {}
 T {lna_core.sch  input pair, cascodes and switched tank} -400 -700 0 0 0.5 0.5 {}
 T {Layout rule: extract this cell with metal resistance as well as capacitance, or add series resistors
 computed from the drawn metal and vias of the tank, switch and source paths to every extracted row.
-By hand at 2.44 GHz: 0.5 ohm of wiring in series with the 0.85 nH coil (13 ohm, 1.3 ohm at Q = 10) takes its parallel R from 130 to 94 ohm.} -400 -650 0 0 0.25 0.25 {}
+By hand at 2.44 GHz: the 0.85 nH coil has 13 ohm reactance and 1.3 ohm series R (Q = 10); 0.5 ohm more of wiring takes its parallel R from 130 to 94 ohm.} -400 -650 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 -500 0 0 {name=p1 lab=g_p}
 C {devices/ipin.sym} -400 -460 0 0 {name=p2 lab=g_n}
 C {devices/iopin.sym} -400 -420 0 0 {name=p3 lab=s_p}
