@@ -86,6 +86,11 @@ peak of its 2.452 GHz component over 245 RF periods from 20 ns, in percent
 of that peak (``measure.headroom_pct``, with tests of a known 20 % case,
 the same case with mean and peak swapped, a signal twice as large and
 crossing dips added). The instant figure stays printed as ``quad_min_ua``.
+Its first version took any RF component above zero as a signal; a test
+of a constant current showed that the single-bin transform of a constant
+on the simulator's uneven time grid leaves about 3e-5 of the mean, so a
+dead input gave a huge headroom in place of an error. It now refuses a
+component under 1e-3 of the mean.
 
 1.8 Operating margins over the whole run
 ----------------------------------------
@@ -101,6 +106,15 @@ not said. The chain now also prints the least over the window alone
 stricter one. The chain's deck now takes the tone's frequency and
 amplitude from ``benches/chain.py``, so the available-voltage formula
 stands in one place.
+
+1.9 Pending rows for the stretch rows
+-------------------------------------
+
+The first whole sign-off in CI ended SIGNOFF FAIL, not OPEN: the pending
+list named the two stretch rows (rx_noise_figure_dsb and flicker_corner)
+under signoff keys, but signoff only notes an unmeasured stretch row and
+fails a pending row under which nothing fails. The missing rx_noise bench
+now stands under the project's own key, rx_noise_bench.
 
 2 Circuit
 =========
