@@ -48,11 +48,11 @@ plots: deps
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check "matplotlib>=3.7"
 	$(PYTHON) doc/plots.py
 
-# chain and lna_noise at the passive pairings that the locked corners leave out
+# design runs outside CI: chain and lna_noise at the passive pairings that the locked corners leave out
 CROSSINGS := ss_85C_1v62_highrc ss_n40C_1v62_lowrc ff_n40C_1v98_lowrc ff_85C_1v62_lowrc ff_85C_1v62_highrc
 crossings: deps netlists
 	@set -e; for b in chain lna_noise; do for c in $(CROSSINGS); do \
-	  signoff sim signoff/crossings.toml $$b --corner $$c -j 1 --out build/signoff/crossing_$${b}_$$c; done; done
+	  signoff sim design/crossings.toml $$b --corner $$c -j 1 --out build/signoff/crossing_$${b}_$$c; done; done
 
 test: deps
 	$(PYTHON) -m pytest -q tests
