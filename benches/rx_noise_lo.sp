@@ -1,0 +1,17 @@
+* rx_noise_lo.sp    LO running with a quiet RF input, for the LO states
+* ============================================================================
+.include fixture.sp
+.include lo_running.sp
+vrf_p erf_p 0 0
+vrf_n erf_n 0 0
+
+.save v(elo_p) v(elo_n) v(xdut.xlo.in_p) v(xdut.xlo.in_n) v(xdut.lo_buf_p) v(xdut.lo_buf_n)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p 28n 0 4p
+wrdata rx_noise_lo.txt v(elo_p) v(elo_n) v(xdut.xlo.in_p) v(xdut.xlo.in_n) v(xdut.lo_buf_p) v(xdut.lo_buf_n)
+.endc
+.end
