@@ -5,6 +5,11 @@
 * the running LO, through chokes, and runs .ac and .noise.
 .include fixture.sp
 
+* Every .ac and .noise solves its own operating point, 704 a run. At
+* ff_n40C_1v98 gmin stepping fails on each of them before source stepping
+* succeeds, so the deck goes to source stepping at once.
+.option gminsteps=0
+
 * RF drive, 1 V differential EMF, for the conversion gain
 vrf_p erf_p 0 dc 0 ac 0.5
 vrf_n erf_n 0 dc 0 ac 0.5 180
