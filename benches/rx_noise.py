@@ -225,9 +225,6 @@ def rx_noise_bench(corner):
     rf_freq, rf_white, rf_flicker = densities(corner, "rf", rf_freq)
     if set(bb_white) != set(rf_white):
         raise common.BenchError("the noise sources at baseband and near the LO differ")
-    upper, lower = LO + bb_freq, LO - bb_freq
-    if lower.min() < rf_freq[0] or upper.max() > rf_freq[-1]:
-        raise common.BenchError("the sweep near the LO does not hold both sidebands of the baseband sweep")
 
     # output density of each group, white and flicker, at each baseband point
     leak = rx_noise.harmonic_ratio(bb["itail"], 0, PHASES)
@@ -238,7 +235,7 @@ def rx_noise_bench(corner):
         if label in AHEAD:
             near = rx_noise.sideband_density(rf["itail"], rf["iout"], rf_white[name] + rf_flicker[name],
                                                PHASES)
-            sidebands = load * (numpy.interp(upper, rf_freq, near) + numpy.interp(lower, rf_freq, near))
+            sidebands = load * rx_noise.both_sidebands(bb_freq, LO, rf_freq, near)
             parts[label][0] += leak * white.mean(axis=0) + sidebands
             parts[label][1] += leak * flicker.mean(axis=0)
         elif label == "quad":

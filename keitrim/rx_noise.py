@@ -144,6 +144,23 @@ def sideband_density(transfers, impedances, densities, phases=PHASES) -> np.ndar
     return steering * power.sum(axis=0) / gain
 
 
+def both_sidebands(freq, lo, rf_freq, density) -> np.ndarray:
+    """Sum of a density near the LO at lo + freq and lo - freq, by linear interpolation (DSB)."""
+    baseband = _series("freq", freq)
+    lo = _number("lo", lo)
+    near = _series("rf_freq", rf_freq, minimum=2)
+    values = _series("density", density, minimum=2)
+    _paired(("rf_freq", "density"), near, values)
+    _increasing("rf_freq", near)
+    if np.any(baseband < 0.0):
+        raise MeasureError("freq: negative baseband frequency")
+    if lo - baseband.max() < near[0] or lo + baseband.max() > near[-1]:
+        raise MeasureError(
+            f"rf_freq: {near[0]} to {near[-1]} Hz does not hold both sidebands up to {baseband.max()} Hz"
+        )
+    return np.interp(lo + baseband, near, values) + np.interp(lo - baseband, near, values)
+
+
 # ----------------------------------------------------------------------------
 # Spectra
 # ----------------------------------------------------------------------------

@@ -12,6 +12,7 @@ from benches import common
 from benches import rx_noise as bench
 from keitrim.measure import MeasureError, read_table
 from keitrim.rx_noise import (
+    both_sidebands,
     coherent_density,
     flicker_corner,
     harmonic,
@@ -108,6 +109,21 @@ def test_source_near_the_lo_converts_with_the_first_harmonic():
     assert value == pytest.approx(3.0 * (2 / math.pi) ** 2, rel=4e-3)
     half = sideband_density(transfers, impedance, densities / 2, N)[0]
     assert half == pytest.approx(value / 2, rel=1e-12)
+
+
+def test_both_sidebands_add():
+    near = np.linspace(2.372e9, 2.492e9, 13)
+    density = 1e-17 * (1 + (near - 2.432e9) / 1e8)
+    value = both_sidebands([0.0, 2e6, 50e6], 2.432e9, near, density)
+    assert value == pytest.approx([2e-17, 2e-17, 2e-17], rel=1e-9)
+    upper_only = both_sidebands([20e6], 2.432e9, near, np.where(near > 2.437e9, 1e-17, 0.0))
+    assert upper_only == pytest.approx([1e-17], rel=1e-9)
+
+
+def test_sidebands_outside_the_sweep_raise():
+    near = np.linspace(2.372e9, 2.492e9, 13)
+    with pytest.raises(MeasureError, match="does not hold both sidebands"):
+        both_sidebands([70e6], 2.432e9, near, np.ones(13))
 
 
 # ----------------------------------------------------------------------------
