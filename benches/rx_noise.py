@@ -41,8 +41,9 @@ Approximations
     gm drain does not dip at the crossings as it does in the transient. The
     estimated conversion gain is about 0.5 dB above the chain's.
   - The quad gates cross in about 25 ps, so 16 phases can miss every
-    crossing and lose the quad's flicker noise. 64 phases are used; 128 move
-    the figures by 0.02 dB and 6 % at typical.
+    crossing and lose the quad's flicker noise. 64 phases are used. At
+    typical, 128 phases or a shift of the 64 by half a step move the noise
+    figure by 0.03 dB or less and the flicker corner by up to 11 %.
   - LO harmonics above the first are left out for the sources ahead of the
     quad; for the mixer's own white noise they would add about a fifth of
     its folded part.
