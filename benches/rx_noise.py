@@ -44,6 +44,9 @@ Approximations
     crossing and lose the quad's flicker noise. 64 phases are used. At
     typical, 128 phases or a shift of the 64 by half a step move the noise
     figure by 0.03 dB or less and the flicker corner by up to 11 %.
+  - The schematic has no mismatch, so the switching is balanced and the
+    baseband noise of the gm pair, its gate resistors and the bleed cancels
+    at the quad. A duty error D lets (2D - 1)^2 of it through.
   - LO harmonics above the first are left out for the sources ahead of the
     quad; for the mixer's own white noise they would add about a fifth of
     its folded part.
