@@ -62,3 +62,18 @@ signoff: netlists
 
 clean:
 	rm -rf build spec
+
+# drawn lna_core, and its picture in doc/
+.PHONY: layout layout-png
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/lna_core.magic.log 2>&1
+	@grep -q '^wrote $@' $(@D)/lna_core.magic.log || { echo "magic wrote no $@ (see $(@D)/lna_core.magic.log)"; rm -f $@; exit 1; }
+
+layout-png: build/layout/lna_core.gds
+	$(PYTHON_EXE) doc/layout_png.py $< doc/lna_core_layout.png

@@ -49,10 +49,13 @@ C {devices/lab_pin.sym} 420 -200 0 1 {name=l18 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=Cexn model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -230 0 0 {name=l19 lab=g_n}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l20 lab=s_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=Cfix model=cap_mim_m3_1 W=30.4 L=30.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=Cfixa model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=l21 lab=d_p}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l22 lab=d_n}
-T {sets code 0 centre} 940 -350 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -400 0 0 {name=Cfixb model=cap_mim_m3_1 W=21.5 L=21.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1150 -430 0 0 {name=l105 lab=d_n}
+C {devices/lab_pin.sym} 1150 -370 0 0 {name=l106 lab=d_p}
+T {sets code 0 centre; two halves, one top plate each side} 940 -350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Cb0p0 model=cap_mim_m3_1 W=11.8 L=11.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l23 lab=d_p}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l24 lab=x0_p}
@@ -64,8 +67,8 @@ C {devices/lab_pin.sym} 220 30 0 1 {name=l27 lab=x0_n}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l28 lab=vss}
 T {6 x 5 um per unit} 140 50 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Cb0n0 model=cap_mim_m3_1 W=11.8 L=11.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l29 lab=x0_n}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l30 lab=d_n}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l29 lab=d_n}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l30 lab=x0_n}
 C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=Rb0p W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l31 lab=x0_p}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l32 lab=bitb0}
@@ -99,11 +102,11 @@ C {devices/lab_pin.sym} 370 330 0 1 {name=l51 lab=x1_n}
 C {devices/lab_pin.sym} 370 300 0 1 {name=l52 lab=vss}
 T {6 x 5 um per unit} 290 350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 550 300 0 0 {name=Cb1n0 model=cap_mim_m3_1 W=11.8 L=11.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 550 270 0 0 {name=l53 lab=x1_n}
-C {devices/lab_pin.sym} 550 330 0 0 {name=l54 lab=d_n}
+C {devices/lab_pin.sym} 550 270 0 0 {name=l53 lab=d_n}
+C {devices/lab_pin.sym} 550 330 0 0 {name=l54 lab=x1_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=Cb1n1 model=cap_mim_m3_1 W=11.8 L=11.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 270 0 0 {name=l55 lab=x1_n}
-C {devices/lab_pin.sym} 700 330 0 0 {name=l56 lab=d_n}
+C {devices/lab_pin.sym} 700 270 0 0 {name=l55 lab=d_n}
+C {devices/lab_pin.sym} 700 330 0 0 {name=l56 lab=x1_n}
 C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=Rb1p W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 270 0 1 {name=l57 lab=x1_p}
 C {devices/lab_pin.sym} 900 330 0 1 {name=l58 lab=bitb1}
@@ -141,17 +144,17 @@ C {devices/lab_pin.sym} 670 630 0 1 {name=l81 lab=x2_n}
 C {devices/lab_pin.sym} 670 600 0 1 {name=l82 lab=vss}
 T {6 x 5 um per unit} 590 650 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 850 600 0 0 {name=Cb2n0 model=cap_mim_m3_1 W=11.8 L=11.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 850 570 0 0 {name=l83 lab=x2_n}
-C {devices/lab_pin.sym} 850 630 0 0 {name=l84 lab=d_n}
+C {devices/lab_pin.sym} 850 570 0 0 {name=l83 lab=d_n}
+C {devices/lab_pin.sym} 850 630 0 0 {name=l84 lab=x2_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=Cb2n1 model=cap_mim_m3_1 W=11.8 L=11.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 570 0 0 {name=l85 lab=x2_n}
-C {devices/lab_pin.sym} 1000 630 0 0 {name=l86 lab=d_n}
+C {devices/lab_pin.sym} 1000 570 0 0 {name=l85 lab=d_n}
+C {devices/lab_pin.sym} 1000 630 0 0 {name=l86 lab=x2_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 600 0 0 {name=Cb2n2 model=cap_mim_m3_1 W=11.8 L=11.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1150 570 0 0 {name=l87 lab=x2_n}
-C {devices/lab_pin.sym} 1150 630 0 0 {name=l88 lab=d_n}
+C {devices/lab_pin.sym} 1150 570 0 0 {name=l87 lab=d_n}
+C {devices/lab_pin.sym} 1150 630 0 0 {name=l88 lab=x2_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 600 0 0 {name=Cb2n3 model=cap_mim_m3_1 W=11.8 L=11.8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1300 570 0 0 {name=l89 lab=x2_n}
-C {devices/lab_pin.sym} 1300 630 0 0 {name=l90 lab=d_n}
+C {devices/lab_pin.sym} 1300 570 0 0 {name=l89 lab=d_n}
+C {devices/lab_pin.sym} 1300 630 0 0 {name=l90 lab=x2_n}
 C {sky130_fd_pr/res_high_po.sym} 1500 600 0 0 {name=Rb2p W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 570 0 1 {name=l91 lab=x2_p}
 C {devices/lab_pin.sym} 1500 630 0 1 {name=l92 lab=bitb2}
