@@ -8,8 +8,15 @@
 vrf_p erf_p 0 sin(0 {vavail} {frf})
 vrf_n erf_n 0 sin(0 {-vavail} {frf})
 
-* saved vectors: baseband, supply, and the operating margins of gm, quad and M1
+* KLU: the drawn core's extraction adds thousands of nodes; KLU solves this
+* transient about five times faster than the default sparse solver (it is
+* kept out of the noise decks, where it breaks .noise)
+.options klu
+
+* saved vectors: baseband, supply, the operating margins of gm and quad, and
+* M1's drain-source voltage from nets labelled in the drawn core
 .save v(bb_p) v(bb_n) i(vdd)
+.save v(xdut.xlna.xcore.c_p) v(xdut.xlna.xcore.c_n) v(xdut.xlna.s_p) v(xdut.xlna.s_n)
 .save @m.xdut.xmix.xmq1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xmix.xmq1.msky130_fd_pr__nfet_01v8[vds]
 .save @m.xdut.xmix.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -28,12 +35,6 @@ vrf_n erf_n 0 sin(0 {-vavail} {frf})
 .save @m.xdut.xmix.xmgn.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xmix.xmgn.msky130_fd_pr__nfet_01v8[vds]
 .save @m.xdut.xmix.xmgn.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xlna.xcore.xm1p.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xlna.xcore.xm1p.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xlna.xcore.xm1p.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xlna.xcore.xm1n.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xlna.xcore.xm1n.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xlna.xcore.xm1n.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
@@ -49,8 +50,8 @@ let quad_sat_3 = @m.xdut.xmix.xmq3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmix.
 let quad_sat_4 = @m.xdut.xmix.xmq4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmix.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_sat_1 = @m.xdut.xmix.xmgp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmix.xmgp.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_sat_2 = @m.xdut.xmix.xmgn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmix.xmgn.msky130_fd_pr__nfet_01v8[vdsat]
-let m1_sat_1 = @m.xdut.xlna.xcore.xm1p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xm1p.msky130_fd_pr__nfet_01v8[vdsat]
-let m1_sat_2 = @m.xdut.xlna.xcore.xm1n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlna.xcore.xm1n.msky130_fd_pr__nfet_01v8[vdsat]
-wrdata chain.txt v(bb_p) v(bb_n) i(vdd) quad_id_p quad_id_n gm_sat_1 gm_sat_2 quad_sat_1 quad_sat_2 quad_sat_3 quad_sat_4 m1_sat_1 m1_sat_2
+let m1_vds_1 = v(xdut.xlna.xcore.c_p) - v(xdut.xlna.s_p)
+let m1_vds_2 = v(xdut.xlna.xcore.c_n) - v(xdut.xlna.s_n)
+wrdata chain.txt v(bb_p) v(bb_n) i(vdd) quad_id_p quad_id_n gm_sat_1 gm_sat_2 quad_sat_1 quad_sat_2 quad_sat_3 quad_sat_4 m1_vds_1 m1_vds_2
 .endc
 .end

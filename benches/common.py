@@ -54,6 +54,16 @@ class Corner:
                 raise BenchError(f"{path} is missing")
 
 
+def schematic_core(netlist):
+    """True when the netlist's lna_core is the schematic (its input pair keeps the name XM1p), False when
+    it is an extraction, whose devices are renumbered; an error when the netlist has no lna_core."""
+    text = pathlib.Path(netlist).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+lna_core\s.*?^\.ends", text)
+    if body is None:
+        raise BenchError(f"{netlist} holds no subcircuit lna_core")
+    return re.search(r"(?im)^xm1p\s", body[0]) is not None
+
+
 def deck(corner, body, params=None, temp=None, vdd=None):
     """One runnable deck: header, cells, SPICE levels, the run's parameters, the bench deck, then temperature and supply."""
     lines = [f"* {pathlib.Path(body).stem} at {corner.name}",

@@ -11,20 +11,38 @@ from benches import common
 
 FREQ = 2.44e9
 
-# contributors, by instance path in the flattened netlist
+# contributors, by instance path in the flattened netlist; the core is one group, since an
+# extracted core's devices and wiring resistors are renumbered
 GROUPS = {
     "source": r"^onoise_rrf_[pn]$",
-    "m1": r"xdut\.xlna\.xcore\.xm1",
-    "m2": r"xdut\.xlna\.xcore\.xm2",
-    "coils": r"xdut\.xlna\.xl[gsd]_[pn]\.",
-    "tank": r"xdut\.xlna\.xcore\.x(?!m1|m2)",
+    "core": r"xdut\.xlna\.xcore\.",
+    "coils": r"xdut\.xlna\.(xl[gsd]_[pn]\.|rw_)",     # with their routing
     "input": r"xdut\.xlna\.xinput\.",
     "bias": r"xdut\.xbias\.",
     "mixer": r"xdut\.x(mix|lo)\.",
 }
 
+# parts of the core, named only where lna_core is the schematic
+DEVICES = {
+    "m1": r"xdut\.xlna\.xcore\.xm1",
+    "m2": r"xdut\.xlna\.xcore\.xm2",
+}
+
+
+def group_shares(parts, at, total, groups):
+    """Share of the total output noise at index at that each group's contributors make."""
+    if not total > 0:
+        raise common.BenchError(f"total output noise {total} is not positive")
+    shares = {}
+    for group, pattern in groups.items():
+        shares[group] = sum(value[at] for name, value in parts.items() if re.search(pattern, name, re.I)) / total
+    if shares.get("source", 0) <= 0:
+        raise common.BenchError("no noise from the source resistors: the source pattern matched nothing")
+    return shares
+
 
 def lna_noise(corner):
+    groups = GROUPS | (DEVICES if common.schematic_core(corner.netlist) else {})
     chosen = common.trim_code(corner)
     common.ngspice(corner, "lna_noise", common.deck(corner, "benches/lna_noise.sp", {"code": chosen.code}))
     table = measure.read_table(corner.folder / "lna_noise.txt")
@@ -32,10 +50,7 @@ def lna_noise(corner):
     if abs(table["frequency"][at] - FREQ) > 1e3:
         raise common.BenchError(f"the noise sweep has no point at {FREQ / 1e9} GHz")
     total = table["onoise_spectrum"][at]
-    parts = measure.noise_contributions(table)
-    shares = {}
-    for group, pattern in GROUPS.items():
-        shares[group] = sum(value[at] for name, value in parts.items() if re.search(pattern, name, re.I)) / total
+    shares = group_shares(measure.noise_contributions(table), at, total, groups)
     figures = {"code": chosen.code, "nf_db": measure.noise_figure_db(total, shares["source"] * total)}
     figures |= {f"share_{group}": share for group, share in shares.items() if group != "source"}
     return figures

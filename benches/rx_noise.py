@@ -215,7 +215,7 @@ def rx_noise_bench(corner):
     states = lo_states(corner, chosen.code)
     text = common.deck(corner, "benches/rx_noise.sp", {"code": chosen.code})
     text = text.replace("\n.end\n", "\n" + control(states) + "\n.end\n")
-    common.ngspice(corner, "rx_noise", text)
+    common.ngspice(corner, "rx_noise", text, minutes=40)
 
     # transfers
     bb_freq, bb = zip(*(transfers(corner, "bb", name) for name in BB_PROBES))

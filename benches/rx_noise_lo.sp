@@ -5,6 +5,9 @@
 vrf_p erf_p 0 0
 vrf_n erf_n 0 0
 
+* KLU for the drawn core's extraction, as in the chain deck
+.options klu
+
 .save v(elo_p) v(elo_n) v(xdut.xlo.in_p) v(xdut.xlo.in_n) v(xdut.lo_buf_p) v(xdut.lo_buf_n)
 
 .control

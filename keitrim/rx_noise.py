@@ -13,7 +13,7 @@ import numpy as np
 
 from .measure import MeasureError, _array, _increasing, _number, _paired, _series, noise_contributions
 
-PHASES      = 64
+PHASES      = 32          # 64 moved the schematic estimate by 0.05 dB; the drawn core makes each phase costly
 CORNER_GAIN = 2.0
 FREQ_SLACK  = 1e-3
 

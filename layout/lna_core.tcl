@@ -117,6 +117,17 @@ proc gate_bars {yc w x1 x2} {
     }
 }
 
+# poly bars along both rows of gate pads, so that a finger whose own pad
+# is at the other end is fed from its neighbours' pads at this end too
+# (the generator alternates the pads when L is under its contact pitch)
+proc poly_bars {xc yc w nf} {
+    set reach [expr {($nf - 1) * 0.24 + 0.165}]
+    foreach sign {-1 1} {
+        rect poly [expr {$xc - $reach}] [expr {$yc + $sign * ($w / 2.0 + 0.11)}] \
+            [expr {$xc + $reach}] [expr {$yc + $sign * ($w / 2.0 + 0.44)}]
+    }
+}
+
 proc bar_y {yc w sign} {return [expr {$yc + $sign * ($w / 2.0 + 0.305)}]}
 
 # ----------------------------------------------------------------------------
@@ -126,13 +137,17 @@ proc bar_y {yc w sign} {return [expr {$yc + $sign * ($w / 2.0 + 0.305)}]}
 cellname create lna_core
 load lna_core
 
-set w_main  7.0
-set nf_main 30
-set x_main  10.5
+# 3.5 um fingers, each fed from both ends (poly_bars): gate resistance
+# falls as the square of the finger width, and 7 um fingers fed from one
+# end put about 25 ohm in series with each gate
+set w_main  3.5
+set nf_main 60
+set half_main [expr {$nf_main * 0.24}]
+set x_main  [expr {3.3 + $half_main}]
 set y_cas   0.0
 set y_in    9.6
 
-set x_cex   23.5
+set x_cex   [expr {$x_main + $half_main + 5.8}]
 set y_cex   [expr {$y_in + 1.8}]
 
 set half_cfix [expr {$cfix_side / 2.0}]
@@ -162,8 +177,11 @@ set y_bitb [list [expr {$y_bank - 89}] [expr {$y_bank - 87.5}] [expr {$y_bank - 
 
 foreach s {-1 1} side {p n} {
     set xc [expr {$s * $x_main}]
-    device M2$side sky130_fd_pr__nfet_01v8 $xc $y_cas 0 w $w_main l 0.15 nf $nf_main
-    device M1$side sky130_fd_pr__nfet_01v8 $xc $y_in  0 w $w_main l 0.15 nf $nf_main
+    # guard rails in metal1 on the sides that face each other, for the vss plate
+    device M2$side sky130_fd_pr__nfet_01v8 $xc $y_cas 0 w $w_main l 0.15 nf $nf_main viagt 100
+    device M1$side sky130_fd_pr__nfet_01v8 $xc $y_in  0 w $w_main l 0.15 nf $nf_main viagb 100
+    poly_bars $xc $y_cas $w_main $nf_main
+    poly_bars $xc $y_in  $w_main $nf_main
 
     # cascode: drain (odd stripes) below, source above
     set drain [finger_bus $xc $y_cas $w_main $nf_main 1 -1]
@@ -173,8 +191,8 @@ foreach s {-1 1} side {p n} {
     finger_bus $xc $y_in $w_main $nf_main 0 1
 
     # gate bars run inward for vcas, outward for the link and g
-    set inner [expr {$x_main - 8.5}]
-    set link  [expr {$x_main + 8.0}]
+    set inner [expr {$x_main - $half_main - 1.3}]
+    set link  [expr {$x_main + $half_main + 0.8}]
     foreach yc [list $y_cas $y_in] {
         gate_bars $yc $w_main [expr {$s * $inner}] [expr {$s * ($link + 0.4)}]
         mrect $s metal1 $link [expr {[bar_y $yc $w_main -1] - 0.145}] [expr {$link + 0.4}] \
@@ -182,8 +200,8 @@ foreach s {-1 1} side {p n} {
     }
 
     # drain to the tank plane
-    set x1 [expr {$x_main - 7.2}]
-    set x2 [expr {$x_main + 7.2}]
+    set x1 [expr {$x_main - $half_main}]
+    set x2 [expr {$x_main + $half_main}]
     mvia $s via2 $x1 [expr {$y_cas - 3.19}] $x2 [expr {$y_cas - 0.41}]
     mvia $s via3 $x1 [expr {$y_cas - 3.19}] $x2 [expr {$y_cas - 0.41}]
     mvia $s via4 [expr {$x1 + 0.2}] [expr {$y_cas - 3.0}] [expr {$x2 - 0.2}] [expr {$y_cas - 0.6}] 0.12
@@ -206,14 +224,27 @@ foreach s {-1 1} side {p n} {
     mrect $s metal2 0 [expr {$y_vcas - 0.18}] [expr {$inner + 0.3}] [expr {$y_vcas + 0.18}]
 
     # g: input gate up and out to the top plate of Cex
+    # the top gate bar of M1 is widened over its guard (no contacts there) and
+    # out past the link, where a via1 row meets a 2 um metal2 column
     set y_gate [bar_y $y_in $w_main 1]
-    mvia $s via1 [expr {$link + 0.07}] [expr {$y_gate - 0.13}] [expr {$link + 0.33}] [expr {$y_gate + 0.13}] 0.05
+    mrect $s metal1 $inner [expr {$y_in + $w_main / 2.0 + 0.16}] [expr {$link + 1.9}] \
+        [expr {$y_in + $w_main / 2.0 + 1.2}]
+    mvia $s via1 [expr {$link + 0.07}] [expr {$y_gate - 0.13}] [expr {$link + 1.73}] [expr {$y_gate + 0.13}] 0.05
     set y_g [expr {$y_cex + 6.6}]
-    mrect $s metal2 [expr {$link - 0.1}] [expr {$y_gate - 0.18}] [expr {$link + 0.5}] [expr {$y_g + 0.7}]
+    mrect $s metal2 [expr {$link - 0.1}] [expr {$y_gate - 0.18}] [expr {$link + 1.9}] [expr {$y_g + 0.7}]
     mrect $s metal2 [expr {$link - 0.1}] [expr {$y_g - 0.7}] [expr {$x_cex + 1.0}] [expr {$y_g + 0.7}]
     stack $s {via2 via3} [expr {$x_cex - 2.0}] [expr {$y_g - 0.6}] [expr {$x_cex + 0.9}] [expr {$y_g + 0.6}]
     mrect $s metal4 [expr {$x_cex - 2.5}] [expr {$y_cex + 3.0}] [expr {$x_cex + 1.2}] [expr {$y_g + 0.7}]
     pin g_$side metal4 [expr {$s * ($x_cex - 0.5)}] $y_g
+
+    # vss strips in metal1 from the centre line over the guard rails between
+    # M2 and M1, so that the two halves' bulk currents meet without the
+    # guard rings' local interconnect in their path; each under 3 um, so
+    # the normal metal1 spacing holds
+    set y1 [expr {$y_cas + $w_main / 2.0 + 0.64}]
+    set y2 [expr {$y_in - $w_main / 2.0 - 0.64}]
+    mrect $s metal1 0 $y1 [expr {$x_main + $half_main + 0.55}] [expr {$y1 + 2.2}]
+    mrect $s metal1 0 [expr {$y2 - 2.2}] [expr {$x_main + $half_main + 0.55}] $y2
 
     # Cex: top plate g, bottom plate s
     device Cex$side sky130_fd_pr__cap_mim_m3_1 [expr {$s * $x_cex}] $y_cex [expr {$s > 0}] w 8.6 l 8.6
@@ -280,7 +311,7 @@ foreach s {-1 1} side {p n} {
 # tank planes, one a side
 foreach s {-1 1} side {p n} {
     mrect $s metal5 0.8 [expr {$y_bank - 48.5}] 36.5 [expr {$y_cfix_a + $half_cfix + 0.3}]
-    mrect $s metal5 0.8 [expr {$y_cfix_a + $half_cfix}] [expr {$x_main + 7.6}] [expr {$y_cas - 0.2}]
+    mrect $s metal5 0.8 [expr {$y_cfix_a + $half_cfix}] [expr {$x_main + $half_main + 0.4}] [expr {$y_cas - 0.2}]
     pin d_$side metal5 [expr {$s * 6.0}] [expr {$y_cfix_a + $half_cfix + 2.0}]
 }
 

@@ -26,30 +26,30 @@ C {devices/lab_pin.sym} 220 -370 0 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l7 lab=iref}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l8 lab=vss}
 T {20 uA to the PMOS diode} 140 -350 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MNbleed W=4 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MNbleed W=5 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l9 lab=mix_vbleed}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l11 lab=iref}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l12 lab=vss}
-T {20 uA, bleed replica} 340 -350 0 0 0.3 0.3 {}
+T {25 uA, bleed replica: 0.4 mA a side, so the load drops less} 340 -350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MPref W=8 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l14 lab=pref}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l15 lab=pref}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l16 lab=vdd}
 T {2.5 uA a finger} -60 -50 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MPvg W=20 L=1 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MPvg W=33 L=1 nf=33 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l18 lab=lna_vg}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l19 lab=pref}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l20 lab=vdd}
-T {50 uA} 140 -50 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MPcas W=20 L=1 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {82.5 uA: M1 at 2.5 mA a side, for gain over the drawn core's losses} 140 -50 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MPcas W=33 L=1 nf=33 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l22 lab=lna_vcas}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l23 lab=pref}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l24 lab=vdd}
-T {50 uA} 340 -50 0 0 0.3 0.3 {}
+T {82.5 uA, as the M1 replica} 340 -50 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MPmix W=15 L=1 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l26 lab=mix_vg}
@@ -68,19 +68,19 @@ C {devices/lab_pin.sym} 1020 -70 0 0 {name=l34 lab=lo_vcm}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l35 lab=pref}
 C {devices/lab_pin.sym} 1020 -100 0 0 {name=l36 lab=vdd}
 T {37.5 uA} 940 -50 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MR1 W=7 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MR1 W=7 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l37 lab=lna_vg}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l39 lab=lna_vg}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l40 lab=vss}
-T {one M1 finger, 1/30} 140 250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MR2 W=7 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {two M1 fingers, 1/30: same 3.5 um bin} 140 250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MR2 W=7 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l41 lab=lna_vcas}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l42 lab=cas_x}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l43 lab=lna_vcas}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l44 lab=vss}
-T {one M2 finger} 340 250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MR1c W=7 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {two M2 fingers} 340 250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MR1c W=7 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l45 lab=cas_x}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l47 lab=lna_vg}

@@ -20,28 +20,28 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p9 lab=code1}
 C {devices/ipin.sym} -400 -140 0 0 {name=p10 lab=code0}
 C {devices/iopin.sym} -400 -100 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -400 -60 0 0 {name=p12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M2p W=210 L=0.15 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M2p W=210 L=0.15 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=d_p}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=vcas}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=c_p}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=vss}
 T {cascode, matches M1 fingers} -60 -350 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1p W=210 L=0.15 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M1p W=210 L=0.15 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=c_p}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=g_p}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=s_p}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 lab=vss}
-T {30 x 7 um, 1.5 mA} -60 -150 0 0 0.3 0.3 {}
+T {60 x 3.5 um, 1.5 mA; short fingers for low gate resistance} -60 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=Cexp model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l9 lab=g_p}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l10 lab=s_p}
 T {sets input Q with Cgs} 140 -150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=M2n W=210 L=0.15 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=M2n W=210 L=0.15 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l11 lab=d_n}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l12 lab=vcas}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l13 lab=c_n}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M1n W=210 L=0.15 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M1n W=210 L=0.15 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 1 {name=l15 lab=c_n}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l16 lab=g_n}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l17 lab=s_n}

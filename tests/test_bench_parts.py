@@ -1,0 +1,147 @@
+"""Tests of the benches' own parts: the core check, the tone's window and the noise groups."""
+
+import numpy
+import pytest
+
+from benches import chain, common, lna_noise
+from keitrim import measure
+
+SCHEMATIC = """* cells
+.subckt lna_core g_p g_n s_p s_n d_p d_n vcas code2 code1 code0 vdd vss
+XM1p c_p g_p s_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=210 nf=60
+XM1n c_n g_n s_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=210 nf=60
+.ends
+.subckt mixer rf_p rf_n
+XMGP a b c d sky130_fd_pr__nfet_01v8 L=0.25 W=120 nf=24
+.ends
+"""
+
+EXTRACTED = """* lna_core, extracted by Magic
+.subckt lna_core g_p g_n s_p s_n d_p d_n vcas code2 code1 code0 vdd vss
+X0 c_p__label0xt18 g_p__label2xt2 s_p__label4xt18 vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15
+Rw0 c_p c_p__label0xt18 0.01
+.ends lna_core
+* another cell names an XM1p of its own
+.subckt other a b
+XM1p a b a b sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+def test_schematic_core_found(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(SCHEMATIC)
+    assert common.schematic_core(path) is True
+
+
+def test_extracted_core_found_even_with_an_xm1p_elsewhere(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    assert common.schematic_core(path) is False
+
+
+def test_netlist_without_lna_core_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt mixer a b\n.ends\n")
+    with pytest.raises(common.BenchError):
+        common.schematic_core(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(OSError):
+        common.schematic_core(tmp_path / "none.spice")
+
+
+def test_window_of_the_default_tone_holds_245_periods():
+    stop = chain.whole_periods(2.452e9, 20e-9, 120e-9)
+    assert round((stop - 20e-9) * 2.452e9) == 245
+    assert stop <= 120e-9
+
+
+def test_window_follows_the_tone():
+    # 2.44 GHz over 100 ns: 244 periods, where the old fixed count of 245 would overrun
+    stop = chain.whole_periods(2.44e9, 20e-9, 120e-9)
+    assert (stop - 20e-9) * 2.44e9 == pytest.approx(244, abs=1e-6)
+    # 20 MHz over 100 ns: two periods; 12 MHz: one
+    assert chain.whole_periods(20e6, 20e-9, 120e-9) == pytest.approx(120e-9)
+    assert chain.whole_periods(12e6, 20e-9, 120e-9) == pytest.approx(20e-9 + 1 / 12e6)
+
+
+@pytest.mark.parametrize("freq", [0.0, -2.452e9, numpy.nan, 5e6])
+def test_window_without_a_whole_period_fails(freq):
+    with pytest.raises(measure.MeasureError):
+        chain.whole_periods(freq, 20e-9, 120e-9)
+
+
+def test_setting_read_and_garbled(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FRF", "2.44e9")
+    assert chain.setting("frf", 2.452e9) == 2.44e9
+    monkeypatch.delenv("SIGNOFF_FRF")
+    assert chain.setting("frf", 2.452e9) == 2.452e9
+    monkeypatch.setenv("SIGNOFF_PRF", "minus ten")
+    with pytest.raises(measure.MeasureError):
+        chain.setting("prf", -40.0)
+
+
+def _parts():
+    one = numpy.array([0.0, 1.0])
+    return {
+        "onoise_rrf_p": 2 * one, "onoise_rrf_n": 2 * one,
+        "onoise.m.xdut.xlna.xcore.xm1p.msky130_fd_pr__nfet_01v8": 3 * one,
+        "onoise.m.xdut.xlna.xcore.x12.msky130_fd_pr__nfet_01v8": 1 * one,
+        "onoise_r.xdut.xlna.xcore.rw40": 0.5 * one,
+        "onoise_r.xdut.xlna.xld_p.r1": 1.5 * one,
+        "onoise_r.xdut.xlna.rw_d_p": 0.25 * one,
+        "onoise_r.xdut.xmix.xrlp.r1": 0.75 * one,
+    }
+
+
+def test_noise_groups_of_a_known_set():
+    groups = lna_noise.GROUPS | lna_noise.DEVICES
+    shares = lna_noise.group_shares(_parts(), 1, 10.0, groups)
+    assert shares["source"] == pytest.approx(0.4)
+    assert shares["core"] == pytest.approx(0.45)      # M1, an extracted device and a wiring resistor
+    assert shares["m1"] == pytest.approx(0.3)
+    assert shares["m2"] == 0.0
+    assert shares["coils"] == pytest.approx(0.175)    # a coil and its routing
+    assert shares["mixer"] == pytest.approx(0.075)
+
+
+def test_noise_groups_fail_without_source_or_total():
+    parts = {k: v for k, v in _parts().items() if "rrf" not in k}
+    with pytest.raises(common.BenchError):
+        lna_noise.group_shares(parts, 1, 10.0, lna_noise.GROUPS)
+    with pytest.raises(common.BenchError):
+        lna_noise.group_shares(_parts(), 0, 0.0, lna_noise.GROUPS)
+
+
+def _sweep(values, low=0.1e9, high=20e9):
+    freq = numpy.geomspace(low, high, len(values))
+    return {"freq": freq, "zin_re": numpy.asarray(values, dtype=float)}
+
+
+def test_least_real_part_finds_a_negative_dip_in_either_order():
+    from benches.lna_match import least_real
+    assert least_real(_sweep([50.0, 20.0, -3.0, 40.0]), "zin_re") == -3.0
+    assert least_real(_sweep([40.0, -3.0, 20.0, 50.0]), "zin_re") == -3.0
+    assert least_real(_sweep([12.0, 7.0]), "zin_re") == 7.0
+
+
+def test_least_real_part_ignores_points_outside_the_span():
+    from benches.lna_match import least_real
+    table = _sweep([-9.0, 30.0, 25.0, 60.0], low=0.05e9, high=20e9)
+    table["freq"][1] = 0.1e9
+    assert least_real(table, "zin_re") == 25.0
+
+
+def test_least_real_part_of_a_short_sweep_fails():
+    from benches.lna_match import least_real
+    with pytest.raises(measure.MeasureError):
+        least_real(_sweep([50.0, 40.0], high=10e9), "zin_re")
+    with pytest.raises(KeyError):
+        least_real(_sweep([50.0, 40.0]), "zout_re")
+
+
+def test_window_never_ends_past_its_stop():
+    # 70 ns + 1/20 MHz rounds to 1.2000000000000002e-07 in floating point
+    assert chain.whole_periods(20e6, 70e-9, 120e-9) <= 120e-9
