@@ -28,17 +28,17 @@ deps:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.24" "pytest>=7"
 
 # whole receiver at typical: conversion gain and supply power
-run: deps netlists
+run: deps netlists layout
 	signoff sim $(CONFIG) chain --corner tt_27C_1v80
 
 # one bench at one corner
-sim: deps netlists
+sim: deps netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the README's figures: each bench at each corner, one run folder each
 CORNERS := tt_27C_1v80 ss_85C_1v62 ss_n40C_1v62 ff_n40C_1v98
-BENCHES := chain lna_noise lna_match lna_band tank
-figures: deps netlists
+BENCHES := chain lna_noise lna_match lna_band tank rx_noise
+figures: deps netlists layout
 	@set -e; for b in $(BENCHES); do for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$b --corner $$c -j 1 --out build/signoff/readme_$${b}_$$c; done; done
 	signoff sim $(CONFIG) offset --corner tt_27C_1v80 -j 1 --out build/signoff/readme_offset_tt_27C_1v80
@@ -50,14 +50,14 @@ plots: deps
 
 # design runs outside CI: chain and lna_noise at the passive pairings that the locked corners leave out
 CROSSINGS := ss_85C_1v62_highrc ss_n40C_1v62_lowrc ff_n40C_1v98_lowrc ff_85C_1v62_lowrc ff_85C_1v62_highrc
-crossings: deps netlists
+crossings: deps netlists layout
 	@set -e; for b in chain lna_noise; do for c in $(CROSSINGS); do \
 	  signoff sim design/crossings.toml $$b --corner $$c -j 1 --out build/signoff/crossing_$${b}_$$c; done; done
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 clean:

@@ -9,7 +9,7 @@ the circuit with the LO frozen there.
 
 Method
   1. A 28 ns transient with the LO running and no RF gives the levels of the
-     LO buffer's inputs and outputs (the quad gates) at 64 equally spaced
+     LO buffer's inputs and outputs (the quad gates) at 32 equally spaced
      phases of the LO period, averaged over 16 periods from 20 ns.
   2. At each phase the bench holds those four nodes at their levels through
      chokes, and the LO sources at their EMF, and runs .ac and .noise about
@@ -146,8 +146,10 @@ def transfer(name, sweep, file):
     return lines + probe(name, False)
 
 
-def control(states):
-    """Control section: every phase's held levels, transfers and noise."""
+def control(states, part):
+    """Control section: every phase's held levels, then its transfers or its noise."""
+    if part not in ("transfers", "noise"):
+        raise common.BenchError(f"no control part {part}")
     baseband = f"dec {PER_DECADE} {BB_START:.6g} {BB_STOP:.6g}"
     near_lo = f"lin {RF_POINTS} {LO - RF_SPAN:.6g} {LO + RF_SPAN:.6g}"
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set sqrnoise"]
@@ -155,10 +157,12 @@ def control(states):
     for phase in range(PHASES):
         lines.append(f"* phase {phase}")
         lines += [f"alter {source} dc = {levels[phase]:.6f}" for source, levels in states.items()]
-        for name in BB_PROBES:
-            lines += transfer(name, f"ac {baseband}", f"rx_bb_{name}_{phase}.txt")
-        for name in RF_PROBES:
-            lines += transfer(name, f"ac {near_lo}", f"rx_rf_{name}_{phase}.txt")
+        if part == "transfers":
+            for name in BB_PROBES:
+                lines += transfer(name, f"ac {baseband}", f"rx_bb_{name}_{phase}.txt")
+            for name in RF_PROBES:
+                lines += transfer(name, f"ac {near_lo}", f"rx_rf_{name}_{phase}.txt")
+            continue
         for band, sweep in (("bb", baseband), ("rf", near_lo)):
             lines += [f"noise v(bb_p, bb_n) vrf_p {sweep} 1",
                       "setplot previous",
@@ -213,9 +217,15 @@ def densities(corner, band, freq):
 def rx_noise_bench(corner):
     chosen = common.trim_code(corner)
     states = lo_states(corner, chosen.code)
+    # Transfers and noise in two runs: the operating point at each phase is found by stepping,
+    # which KLU solves about five times faster on the extracted core, but KLU breaks .noise,
+    # so the noise run keeps the default sparse solver. With KLU, source stepping failed on
+    # the first operating point at ff_n40C_1v98, where dynamic gmin stepping (gminsteps=1)
+    # finds every one.
     text = common.deck(corner, "benches/rx_noise.sp", {"code": chosen.code})
-    text = text.replace("\n.end\n", "\n" + control(states) + "\n.end\n")
-    common.ngspice(corner, "rx_noise", text, minutes=40)
+    for part, options in (("transfers", ".options klu gminsteps=1\n"), ("noise", "")):
+        deck = text.replace("\n.end\n", "\n" + options + control(states, part) + "\n.end\n")
+        common.ngspice(corner, f"rx_noise_{part}", deck, minutes=40)
 
     # transfers
     bb_freq, bb = zip(*(transfers(corner, "bb", name) for name in BB_PROBES))

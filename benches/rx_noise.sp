@@ -1,13 +1,15 @@
 * rx_noise.sp    receiver frozen at one LO phase, for .ac and .noise
 * ============================================================================
-* The driver appends the control section, one block per LO phase. Each block
+* The driver appends a control section, one block per LO phase, and runs the
+* deck twice: once for the .ac transfers, once for the .noise. Each block
 * holds the LO buffer's inputs and outputs at their levels at that instant of
-* the running LO, through chokes, and runs .ac and .noise.
+* the running LO, through chokes.
 .include fixture.sp
 
-* Every .ac and .noise solves its own operating point, 704 a run. At
-* ff_n40C_1v98 gmin stepping fails on each of them before source stepping
-* succeeds, so the deck goes to source stepping at once.
+* Every .ac and .noise solves its own operating point. With the default
+* solver at ff_n40C_1v98, gmin stepping fails on each of them before source
+* stepping succeeds, so the deck goes to source stepping at once (the
+* transfers run, with KLU, turns gmin stepping back on).
 .option gminsteps=0
 
 * RF drive, 1 V differential EMF, for the conversion gain

@@ -116,6 +116,89 @@ under signoff keys, but signoff only notes an unmeasured stretch row and
 fails a pending row under which nothing fails. The missing rx_noise bench
 now stands under the project's own key, rx_noise_bench.
 
+1.10 Headroom window fixed at 245 periods
+-----------------------------------------
+
+The chain took the quad's RF headroom over 245 periods of 2.452 GHz from
+20 ns, so a run at any other tone stopped with a window error. The count
+now comes from the tone (``chain.whole_periods``, the longest window of
+whole periods inside 20 to 120 ns), and the tone can be set with
+``--at frf=...``; the baseband windows are cut the same way at the
+intermediate frequency. Its first version ended the 70 to 120 ns window at
+1.2000000000000002e-07 s, past the last sample, because 70 ns plus one
+20 MHz period rounds up in floating point; two extracted chain runs were
+lost to it before the window was clamped to its stop. Tests cover the
+245-period default, 244 periods at 2.44 GHz, the clamp, and a window with
+no whole period.
+
+1.11 Device probes on the extracted core
+----------------------------------------
+
+An extracted lna_core has its devices renumbered, so the chain's probes
+of M1's Vds and Vdsat stopped the run with "no such vector", and
+lna_noise filed M1 and M2 under the tank. The chain now prints M1's
+least drain-source voltage from nets labelled in the drawn core
+(``m1_vds_mv``, c_p less s_p and c_n less s_n), and lna_noise reports the
+core as one group (``share_core``, devices and wiring), adding M1 and M2
+only where lna_core is the schematic (``common.schematic_core`` reads the
+netlist, with tests of both kinds and of a netlist without the core).
+
+1.12 rx_noise bench
+-------------------
+
+The rx_noise estimate freezes the LO at a set of phases and combines .ac
+transfers with .noise densities. Five failures were met while building it
+on the schematic.
+
+- 16 phases missed the LO crossings: the flicker corner read 7.5 kHz
+  against 77 kHz with 64 phases and 72 kHz with 128 (tt_27C_1v80, noise
+  figure 5.25, 5.54 and 5.53 dB). 32 phases gave 5.59 dB and 92 kHz.
+- Gmin stepping failed at every one of the 704 operating points of a run
+  at ff_n40C_1v98 before source stepping found each, which took the run to
+  4 minutes. The deck sets ``gminsteps=0`` and goes to source stepping at
+  once (41 s).
+- The LO buffer is AC coupled at both ends, so a DC level at the LO sources
+  never reached the quad. The held nodes are set through 1 kH chokes on
+  the bench side, which are open at every frequency of the analyses.
+- The .noise and .ac sweeps of ngspice place their points a little apart
+  on the same decade grid, so the densities are matched to the transfers
+  within 0.5 % of frequency, and a larger gap fails the run.
+- After ``noise``, the current plot is the summary, not the spectrum;
+  ``setplot previous`` selects the spectrum before it is written.
+
+The estimate holds no mismatch.
+
+1.13 Simulation time of the extracted core
+------------------------------------------
+
+The drawn core extracts to about 330 transistors (one per finger) and
+9,500 wiring resistors, against four multi-finger transistors in the
+schematic. A chain transient that took 25 s on the schematic took more
+than 10 minutes with ngspice's default sparse solver. With KLU
+(``.options klu`` in the transient decks; KLU is kept out of the noise
+decks, where it breaks .noise) it takes 8 to 10 minutes. A 3 ns piece of
+the chain spent 8.6 s loading devices and 7.5 s factoring the matrix
+(``rusage``): the resistors of vss and vcas form dense meshes between the
+fingers' bulk and gate terminals (5,950 resistors among 252 vss nodes).
+
+Three costs were cut. The offset deck's 30-sample run took 2.75 minutes a
+sample; its time-step ceiling was raised from 4 to 10 ps, which moved two
+fixed-seed offsets by 0.01 mV (runs s7_offset_4p and s7_offset_10p,
+schematic). The chain keeps 4 ps: 10 ps moved its gain by 0.04 dB. The
+rx_noise bench went from 64 to 32 LO phases, because each phase of the
+extracted core took about 30 s and its noise files 18 MB; the schematic
+table above puts the difference at 0.05 dB.
+
+The first whole CI run with the drawn core was stopped after 50 minutes,
+because rx_noise would have run past its 40-minute limit at three corners:
+at most phases each of the eleven analyses solved its operating point by
+source stepping, about 9 s each with the default sparse solver (about
+110 s a phase, from the files' times). The transfers now run in a deck of
+their own with KLU, which solved a phase's transfers and noise in 5 s
+against 28 s, but wrote a noise file of one row, so the two noise
+analyses of each phase stay in a second deck with the sparse solver
+(hand runs of phase 0 of tt_27C_1v80). CI's wall time is in the README.
+
 2 Circuit
 =========
 
@@ -192,9 +275,209 @@ ss_85C_1v62 with low passives; the gain over 20 to 70 ns and over 70 to
 at 20.57 dB and 20.69 dB. Cause, by analysis: the high-resistance poly
 load drops more of the supply at the same current, so the baseband common
 mode, the quad drains, falls towards the quad sources, which the lo_vcm
-replica holds at a fixed margin above the gm device. Not fixed yet: a
-replica of the load drop in lo_vcm, or a smaller load resistor with a
-larger degeneration ratio, would track it. It stands in
-``signoff/pending`` as crossing_quad_headroom. The other crossing corners
-hold: gain at least 20.20 dB and LNA noise figure at most 3.31 dB (runs
-crossing_chain_* and crossing_lna_noise_*).
+replica holds at a fixed margin above the gm device. The other crossing
+corners held: gain at least 20.20 dB and LNA noise figure at most 3.31 dB
+(runs crossing_chain_* and crossing_lna_noise_*, first cut). The fix is in
+2.5.
+
+2.5 Quad below Vdsat with high passives and at -25 dBm
+------------------------------------------------------
+
+A -25 dBm tone at ss_n40C_1v62 put the quad 24.8 mV below Vdsat, while
+the gm devices kept 116 mV; at ss_85C_1v62, with low passives, the quad
+kept 227 mV and the gm devices 49 mV (runs s_chain_<corner>_25,
+schematic, ``--at prf=-25``). The shortfall follows the poly load, not
+the transistors: high resistors drop more of the supply across the load
+at the same current, and the baseband swing adds to it. Fix at the cause:
+the bleed reference rose from 20 to 25 uA (MNbleed 5 um in place of 4 um),
+so the PMOS bleed carries 0.40 mA of each gm device's current in place of
+0.32 mA and the load about 0.08 mA less. The conversion gain, set by the
+load and the gm, did not move (23.38 dB against 23.07 dB at ss_n40C_1v62,
+-25 dBm). The quad then kept 56 mV there (run s_chainb_ss_n40C_1v62_25,
+schematic) and, after the LNA current of 2.7, 41 mV.
+
+A replica of the load drop in ``lo_vcm`` was the other way; the bleed was
+chosen because it shrinks the drop and its spread over the passives
+together, and leaves the gm devices' margin alone.
+
+The cases are rows of ``signoff/quad_headroom.toml``, run whole in CI on
+the schematic core, which gives about 2 dB more LNA gain than the drawn
+core and so the larger swing (77 mV on the extracted core against 41 mV on
+the schematic at ss_n40C_1v62, -25 dBm, runs x4_chain_ssn40_25 and
+s6_chain_ssn40_25). Least quad and gm margins there: 72.4 and 206.2 mV at
+ss_85C_1v62_highrc, 85.6 and 204.4 mV at ff_85C_1v62_highrc (-40 dBm),
+40.9 and 132.0 mV at ss_n40C_1v62 with -25 dBm (run quad_headroom, the
+configuration's own run, build/signoff/quad_headroom).
+
+2.6 Crossing runs with the drawn core
+------------------------------------
+
+``make crossings`` was run again with lna_core extracted and the fixes
+of 2.5 and 2.7 in (runs crossing_chain_<corner> and
+crossing_lna_noise_<corner>, 2026-12-22, commit e1d5351). Every crossing
+corner holds its rows, at -40 dBm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - Power (mW)
+     - Quad margin (mV)
+     - gm margin (mV)
+     - LNA NF (dB)
+   * - ss_85C_1v62_highrc
+     - 21.32
+     - 14.33
+     - 75.0
+     - 209.4
+     - 3.60
+   * - ss_n40C_1v62_lowrc
+     - 22.09
+     - 13.58
+     - 538.5
+     - 192.6
+     - 2.30
+   * - ff_n40C_1v98_lowrc
+     - 24.40
+     - 19.13
+     - 836.7
+     - 231.6
+     - 1.97
+   * - ff_85C_1v62_lowrc
+     - 20.51
+     - 14.77
+     - 435.4
+     - 164.7
+     - 3.26
+   * - ff_85C_1v62_highrc
+     - 21.60
+     - 14.74
+     - 87.2
+     - 207.0
+     - 3.35
+
+The margins are the least Vds - Vdsat with the LO running. The least gain
+is 20.51 dB, against the design target of 18 dB at the crossings.
+
+2.7 LNA current raised for the drawn core
+-----------------------------------------
+
+The drawn core cost about 1.9 dB of LNA gain at ss_85C_1v62 after the
+layout fixes of section 3, which left the chain at 19.31 dB there with
+M1 at 2 mA a side (run x4_chain_ss85, extracted, figures read from its
+chain.txt), short of the 19.5 dB design target. M1 now runs at 2.5 mA a
+side (MPvg and MPcas 82.5 uA, 33 fingers): each 0.5 mA step gave about
+1 dB of LNA gain at code 5 in AC runs of the extracted core, and the match
+stayed below -25 dB there. The figures with it are in the README.
+
+2.8 Stability off band
+----------------------
+
+lna_match now also prints the least real part of the differential input
+impedance and of the tank's differential output impedance from 0.1 to
+20 GHz at codes 0 and 7 (``zin_re_min_ohm``, ``zout_re_min_ohm``). Neither
+goes negative at any locked corner (README). On the schematic at
+tt_27C_1v80 the input's least real part is 106.5 ohm, near 2.1 GHz at
+code 7, and the tank's is 0.059 ohm at 20 GHz, where the tank
+capacitance shorts it (run s_match_tt).
+
+3 Layout
+========
+
+3.1 The drawn core
+------------------
+
+``layout/lna_core.tcl`` draws lna_core in Magic with the kit's device
+generators, and ``make layout`` writes build/layout/lna_core.gds. The p
+half lies left of the centre line and the n half is its mirror. From the
+top: Cex and the gate feed at the outer edges, M1 over M2, each 60 fingers
+of 3.5 um, then the fixed MIM as two 20.15 um halves across the centre
+line, each with its top plate on one side, then the bank as unit MIMs of
+11.8 um (four, two and one a side) with the bit switches on the centre
+line, the bit inverters and the switch bias resistors. A metal5 plane a
+side carries the tank node from the load coil's pin to the M2 drains, the
+fixed MIM and the bank's top plates. Every port is labelled on metal in
+the top cell. signoff/lna_core.toml passes DRC, LVS and extraction with
+resistance, and holds the tank-centre row on the core alone.
+
+3.2 Gate resistance of the input pair
+-------------------------------------
+
+The first drawing used 30 fingers of 7 um for M1 and M2, with the
+generator's gate pads, which alternate between the two ends of the
+fingers when L is under the contact pitch; each finger was fed from one
+end. On the extracted core at ss_85C_1v62 the chain gave 16.68 dB (a run
+of the chain deck of run x_chain_ss85 by hand with KLU, M1 at 1.5 mA) and
+the LNA noise figure 5.50 dB against 3.36 dB on the schematic (runs
+x_noise_ss85 and s_noise_ss85). The extracted gate nets g_p and g_n made
+15 % of the output noise. Cause: about 2.2 kohm of poly in each finger,
+fed from one end, is 25 ohm a side in series with a 50 ohm source. Hand
+AC runs of the extracted netlist at code 5, with the resistors of one
+group of nets set to 1 mohm at a time, put 1.9 dB of the 3.3 dB lost LNA
+gain in the gate nets, 0.9 dB in the tank and bank nets, 0.3 dB in the
+source and cascode nets and 0.4 dB in vss and vcas.
+
+Fix: 60 fingers of 3.5 um, with poly bars along both rows of gate pads so
+that each finger is fed from both ends (gate resistance falls as the
+square of the finger width, and by four with two feeds), the top gate bar
+of M1 widened to 1 um over its guard, and a 2 um metal2 feed from it to
+Cex. The gate nets then cost 0.4 dB of LNA gain.
+
+3.3 Model bin of the narrower fingers
+-------------------------------------
+
+With 3.5 um fingers the schematic's LNA gain fell by 1.65 dB at code 7
+(14.16 to 12.51 dB at ss_85C_1v62, hand AC runs). Cause: the kit bins its
+nfet models by finger width, so M1 fell into another bin than its bias
+replica, one 7 um finger, and ran at less current. Fix: each replica
+device (MR1, MR2, MR1c) is two fingers of 3.5 um, the same bin and the
+same 1/30 ratio; the gain came back to 14.05 dB.
+
+3.4 Bulk return through the guard rings
+---------------------------------------
+
+After 3.2 the vss nets cost 0.67 dB of LNA gain: the two halves' bulk
+currents met only through the guard rings' local interconnect. Fix: the
+guard sides that face each other between M2 and M1 carry metal1 rails
+(the generator's guard contacts), joined across the centre line by two
+metal1 strips; vss then costs 0.04 dB. A first single plate, 4.8 um tall,
+failed Magic's and KLayout's rule for metal1 wider than 3 um, which needs
+0.28 um to other metal1 (the M1 gate bar was 0.19 um away); two strips of
+2.2 um keep the normal spacing.
+
+3.5 Resistance of the tank path
+-------------------------------
+
+The extraction with resistance (parasitics = "rc") holds resistance in the
+tank straps and in each bank branch: 168 resistors on d_p, 162 on d_n, and
+14, 27 and 54 on x0, x1 and x2 of each side (build/extracted/lna_core.spice,
+``signoff extract``). The tank's differential impedance at code 5 peaks at
+185.1 ohm, 193.6 ohm with the d nets' resistors set to 1 mohm and 209.7
+ohm with the bank branches' too (hand AC runs at ss_85C_1v62, M1 at
+2.5 mA). With a
+differential reactance of 26 ohm at resonance (2 x 0.85 nH), the added
+conductance is that of 0.08 ohm a side in series with the capacitance for
+the straps, and 0.14 ohm a side for the bank branches.
+
+A hand figure from the drawn geometry for the strap path of one side: the
+metal5 plane (0.029 ohm/sq, about 36 um wide and 20 um from the coil's pin
+to the fixed MIM) about 0.015 ohm; the via4 row to the fixed MIM's top
+plate ledge, four vias of about 0.38 ohm, 0.095 ohm; the ledge and the
+metal4 over the plate about 0.02 ohm; the bottom plate tab's via3 and via4
+arrays and metal3 about 0.05 ohm. About 0.18 ohm lies in series with the
+fixed MIM, which carries a little more than half of the circulating
+current, so about 0.06 ohm at the tank node against 0.08 ohm from the
+extraction. The bank branches' share is mostly the switch fingers'
+terminals in local interconnect, which the extraction models from each
+finger's terminal to the metal1 stripe.
+
+3.6 Losses left in the drawn core
+---------------------------------
+
+With all the fixes above, the drawn core still costs about 1.6 dB of LNA
+gain at code 5 (12.17 dB against 13.81 dB with every wiring resistor at
+1 mohm, hand AC runs, M1 at 1.5 mA): 0.66 dB in the bank branches, 0.38 dB
+in the straps, 0.38 dB in the gate nets and 0.25 dB in the source and
+cascode nets. The LNA current of 2.7 buys it back. Shorter switch fingers
+or a wider via4 row at the fixed MIM would take some of it; not tried.

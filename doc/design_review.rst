@@ -7,9 +7,10 @@ first plan, its findings table) and of its second reading, each with the
 failing case in short, its severity, the fix in the design, the test or
 run that covers it, and its status. A run named ``readme_B_C`` or
 ``reviewN_B_C`` is ``signoff sim signoff/keitrimreceiver.toml B --corner C
---out build/signoff/readme_B_C`` (or ``reviewN_B_C``) on the schematic, with
-the ``--at`` settings given; none is a layout run, since no cell is drawn
-yet. Rows still open stand in ``signoff/pending``.
+--out build/signoff/readme_B_C`` (or ``reviewN_B_C``), with the ``--at``
+settings given. The runs of the first two tables are of the schematic,
+made before lna_core was drawn; the third table's name which figures come
+from the extracted core. Rows still open stand in ``signoff/pending``.
 
 First review
 ============
@@ -151,16 +152,20 @@ First review
        build/signoff/cpu_BENCH_tt_27C_1v80``), not from a whole run:
        chain 21.5 s, lna_noise 4.8 s, lna_match 5.7 s, lna_band 11.1 s
        (four supply and temperature points), tank 3.8 s, offset 150 s
-       (30 samples, typical only); about 340 s for the four corners. The
-       faults are not built yet (pending, fault_tank and
-       fault_lna_match).
+       (30 samples, typical only); about 340 s for the four corners, on
+       the schematic. With the drawn core extracted, CI's whole run is
+       in the README (design notes 1.13). The layout fault and one circuit
+       fault are built; the model fault is pending (fault_model).
    * - 12
      - A .noise with the quad held in one state overstates the flicker
        noise.
      - minor (stretch rows)
      - Transfers from .ac at about 16 LO phases.
      - pytest cases with a square-wave transfer and a known duty error.
-     - Not built yet (pending, rx_noise_bench).
+     - Built: transfers at 32 frozen LO phases (16 missed the LO
+       crossings, design notes 1.12), with those tests and a missing-input
+       case in tests/test_rx_noise.py. Figures in the README, stated as
+       estimates.
    * - 13
      - Small poly load resistors give too much offset.
      - minor
@@ -192,4 +197,83 @@ Second reading
        in the tank, switch and source paths of every extracted row. The
        rule stands in lna_core's schematic.
      - The extracted rows, once lna_core is drawn.
-     - Not built yet: lna_core is not drawn (pending, lna_core_layout).
+     - Done with resistance extraction; see finding 19 below.
+
+Review of the first cut
+=======================
+
+The review of the landed first cut (Design review, findings 14 to 19)
+read the netlists and the chain's waveforms and ran single benches. Runs
+named ``x*`` are ``signoff sim`` runs of the extracted core, ``s*`` runs of
+the schematic (``--schematic``), in build/signoff/; "CI" is the whole
+``signoff run`` of each configuration in .ci/run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 22 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 14
+     - Gain margin against the drawn core: 20.58 dB least on the
+       schematic, and tank wiring costs dB.
+     - serious
+     - Input pair of 3.5 um fingers fed from both ends, vss strips, a
+       wide gate feed (design notes 3.2 to 3.4); M1 at 2.5 mA a side
+       (2.7).
+     - chain at every locked corner on the extracted core (CI).
+     - @@F14@@
+   * - 15
+     - Quad below Vdsat at -25 dBm at ss_n40C_1v62 and at -40 dBm at
+       85 C, 1.62 V with high passives.
+     - serious
+     - More of the gm current bled (0.40 mA a side in place of 0.32 mA),
+       so the load drops less (design notes 2.5).
+     - Rows crossing_quad_margin, crossing_gm_margin,
+       strong_quad_margin and strong_gm_margin in
+       signoff/quad_headroom.toml (CI); chain at -25 dBm at the locked
+       corners.
+     - Met: least quad margin 72.4 mV at the crossings (-40 dBm) and
+       40.9 mV at ss_n40C_1v62 with -25 dBm, gm at least 132 mV
+       (schematic core, the harder case). @@F15@@
+   * - 16
+     - No figure shows that the LNA is stable off band.
+     - minor
+     - None needed so far.
+     - lna_match prints the least real part of the differential input
+       and tank impedances from 0.1 to 20 GHz at codes 0 and 7; tests
+       of the measurement in tests/test_bench_parts.py.
+     - @@F16@@
+   * - 17
+     - The chain's headroom window is 245 periods of 2.452 GHz.
+     - minor
+     - The count comes from the tone (design notes 1.10).
+     - tests/test_bench_parts.py: 245 periods at 2.452 GHz, 244 at
+       2.44 GHz, the clamp at the window's end, no whole period.
+     - Met in the tests. No chain run at another tone was made.
+   * - 18
+     - Extraction renumbers devices: the chain's M1 probes and
+       lna_noise's M1 and M2 groups break.
+     - serious
+     - M1's Vds from labelled nets; the core's noise as one group, M1
+       and M2 only on a schematic core (design notes 1.11).
+     - chain and lna_noise on the extracted core at every corner (CI);
+       tests of the core check in tests/test_bench_parts.py.
+     - Met: both run on the extracted core (README).
+   * - 19
+     - Metal resistance lumped at the ports or left out.
+     - serious
+     - parasitics = "rc" for lna_core in both configurations; no metal
+       resistors typed in or drawn in the core. The routing from the
+       core to the coils is the kit's metal resistors in lna.spice.
+     - The extracted netlist holds resistance on the tank straps and in
+       every bank branch; a hand figure of the strap path (design notes
+       3.5).
+     - Met: 0.08 ohm a side at the tank node from the extraction against
+       about 0.06 ohm by hand for the straps, 0.14 ohm for the bank
+       branches. Magic's extraction serves; its cost is simulation time
+       (design notes 1.13).

@@ -2,7 +2,7 @@
 
 keitrimreceiver is a hard-macro 2.4 GHz receive front end for a battery-powered sensor-node chip on SKY130, built from 1.8 V devices. A differential cascode LNA (source-degeneration coils, a MIM gate-source capacitor, an LC tank with a 3-bit binary switched MIM bank) drives a double-balanced Gilbert mixer with PMOS current bleeding and an RC load. A CML buffer drives the LO, and mirrors fed from a 20 uA reference bias every block. It gives at least 18 dB of conversion voltage gain from the antenna balun to differential baseband, from 1.62 to 1.98 V and from -40 to 85 C. Each part's tank code is set once by the trim procedure in `keitrim/`, which ships with the macro.
 
-This is a first cut: every block is on transistors and simulated from its schematic; no cell is drawn yet, and the Verilog-A model is not written yet.
+Every block is on transistors. The LNA core (lna_core) is drawn in Magic by `layout/lna_core.tcl`, and every row of the macro's configuration simulates it from its extraction with resistance and capacitance; the other blocks are simulated from their schematics with estimated wire loads. The Verilog-A model is not written yet.
 
 ```
               +---------------------------- lna ----------------------------+
@@ -24,51 +24,73 @@ This is a first cut: every block is on transistors and simulated from its schema
 
 ## Results
 
-Each figure is the worst over the corners that its row runs at, from a `signoff sim` run of one bench at one corner on the schematic (no layout is extracted yet, so the rows that ask for the extracted LNA core are judged here on its schematic only). A run named `readme_BENCH_CORNER` is
+Each figure below is the worst over the corners that its row runs at, from CI's whole run of `signoff run signoff/keitrimreceiver.toml` on a clean clone of commit e1d5351 on 2026-12-22 (`.ci/run`), whose run folders are build/signoff/keitrimreceiver/spec/BENCH/CORNER. In that run lna_core is extracted with `parasitics = "rc"` and the other four blocks are schematics; the column Source says so for each row.
 
-    signoff sim signoff/keitrimreceiver.toml BENCH --corner CORNER --out build/signoff/readme_BENCH_CORNER
-
-and `make figures` runs them all again. These are design runs, not a sign-off.
-
-| Row | Limit | Worst figure | Where | Run |
+| Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| conversion_gain_typical | at least 18 dB | 22.54 dB | tt_27C_1v80 | readme_chain_tt_27C_1v80 |
-| conversion_gain | at least 18 dB | 20.58 dB | ss_85C_1v62 | readme_chain_ss_85C_1v62 |
-| lna_noise_figure | at most 4.5 dB | 3.25 dB | ss_85C_1v62 | readme_lna_noise_ss_85C_1v62 |
-| input_match | at most -8 dB | -12.80 dB | ss_85C_1v62, 2.400 GHz edge | readme_lna_match_ss_85C_1v62 |
-| lna_flatness | at most 2.5 dB | 0.94 dB | ff_n40C_1v98 at -40 C, 1.98 V | readme_lna_band_ff_n40C_1v98 |
-| tank_monotonic | at least 1 MHz | 49.7 MHz | ss_n40C_1v62 | readme_tank_ss_n40C_1v62 |
+| conversion_gain_typical | at least 18 dB | 22.81 dB | tt_27C_1v80 | extracted core |
+| conversion_gain | at least 18 dB | 20.20 dB | ss_85C_1v62 | extracted core |
+| lna_noise_figure | at most 4.5 dB | 3.50 dB | ss_85C_1v62 | extracted core |
+| input_match | at most -8 dB | -15.69 dB | ss_n40C_1v62 | extracted core |
+| lna_flatness | at most 2.5 dB | 1.08 dB | ff_n40C_1v98 at -40 C, 1.98 V | extracted core |
+| tank_monotonic | at least 1 MHz | 49.7 MHz | ss_n40C_1v62 | extracted core |
 | trim_accuracy | at most 0.3 dB | not built yet | | pending: needs the Verilog-A model |
 | model_gain_agreement | at most 1 dB | not built yet | | pending: needs the Verilog-A model |
 | input_p1db | at least -25 dBm | not built yet | | pending: needs the Verilog-A model |
-| output_offset | -50 to 50 mV, 3 sigma | 14.8 mV (3 sigma of 30 samples) | tt_27C_1v80 | readme_offset_tt_27C_1v80 |
-| supply_power | at most 24 mW | 14.05 mW | tt_27C_1v80 | readme_chain_tt_27C_1v80 |
-| rx_noise_figure_dsb (stretch) | at most 8 dB | not built yet | | pending: rx_noise bench |
-| flicker_corner (stretch) | at most 1 MHz | not built yet | | pending: rx_noise bench |
+| output_offset | -50 to 50 mV, 3 sigma | 15.0 mV (mean 1.3 mV, sigma 4.6 mV, 30 samples) | tt_27C_1v80 | extracted core |
+| supply_power | at most 24 mW | 19.18 mW | ff_n40C_1v98 | extracted core |
+| rx_noise_figure_dsb (stretch, estimate) | at most 8 dB | @@RXNF@@ | @@RXNFC@@ | extracted core |
+| flicker_corner (stretch, estimate) | at most 1 MHz | @@RXFC@@ | @@RXFCC@@ | extracted core |
 
-The figures at every corner, from the same runs:
+The figures at every corner, from the same run:
 
 | Figure | tt_27C_1v80 | ss_85C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 |
 |---|---|---|---|---|
-| chain gain_db | 22.54 | 20.58 | 23.17 | 25.16 |
-| chain power_mw | 14.05 | 12.28 | 11.69 | 15.44 |
+| chain gain_db | 22.81 | 20.20 | 23.31 | 25.20 |
+| chain power_mw | 16.87 | 14.39 | 13.55 | 19.18 |
 | chain trimmed code | 3 | 5 | 1 | 1 |
-| lna_noise nf_db | 2.55 | 3.25 | 2.16 | 1.76 |
-| lna_match s11_db | -18.10 | -12.80 | -22.17 | -21.98 |
-| lna_band flatness_db (worst of four supply and temperature points) | 0.56 | 0.88 | 0.86 | 0.94 |
-| tank min_step_mhz | 51.8 | 53.6 | 49.7 | 50.2 |
+| chain quad_sat_run_mv (least quad Vds - Vdsat, LO running) | 442.5 | 421.9 | 208.5 | 483.0 |
+| chain gm_sat_run_mv (least gm Vds - Vdsat, LO running) | 224.0 | 157.3 | 248.2 | 298.4 |
+| chain m1_vds_mv (least M1 drain-source voltage) | 686.6 | 540.0 | 558.1 | 749.6 |
+| lna_noise nf_db | 2.74 | 3.50 | 2.37 | 2.01 |
+| lna_match s11_db | -19.76 | -22.13 | -15.69 | -16.38 |
+| lna_match zin_re_min_ohm (0.1 to 20 GHz, codes 0 and 7) | 107.5 | 103.5 | 103.7 | 113.1 |
+| lna_match zout_re_min_ohm (tank, same sweep) | 0.216 | 0.226 | 0.212 | 0.208 |
+| lna_band flatness_db (worst of four supply and temperature points) | 0.48 | 0.51 | 0.99 | 1.08 |
+| tank min_step_mhz | 51.3 | 52.4 | 49.7 | 50.2 |
+| rx_noise nf_dsb_db (estimate, 32 LO phases) | @@RX_TT@@ | @@RX_SS85@@ | @@RX_SSN40@@ | @@RX_FF@@ |
+| rx_noise flicker_corner_mhz (estimate) | @@FC_TT@@ | @@FC_SS85@@ | @@FC_SSN40@@ | @@FC_FF@@ |
+
+The rx_noise figures are estimates from .ac transfers and .noise densities at 32 frozen LO phases, with no mismatch: ngspice has no periodic noise analysis. Their rows are stretch rows and gate nothing.
+
+The mixer's headroom cases that once failed are rows of `signoff/quad_headroom.toml`, run whole in CI with the schematic LNA core, whose higher LNA gain makes the larger baseband swing. Its figures, from the same CI run (build/signoff/quad_headroom):
+
+| Row | Limit | Figure | Corner, tone |
+|---|---|---|---|
+| crossing_quad_margin | at least 0 mV | @@QH1@@ | ss and ff at 85 C, 1.62 V, high passives; -40 dBm |
+| crossing_gm_margin | at least 0 mV | @@QH2@@ | the same |
+| strong_quad_margin | at least 0 mV | @@QH3@@ | ss_n40C_1v62, -25 dBm |
+| strong_gm_margin | at least 0 mV | @@QH4@@ | the same |
+
+The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and the mixer's input as load: the least step of the tank centre between codes is @@LC_STEP@@ in the same CI run. The core takes @@LC_AREA@@ um2. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS, and a planted circuit fault (input DC blocks a quarter of their capacitance, `tests/faults/input_dc_block.patch`) fails input_match.
+
+![lna_core as drawn](doc/lna_core_layout.png)
+
+The picture is drawn from the GDS by `make layout-png` (`doc/layout_png.py`).
 
 ![Tank at the eight codes](doc/tank_codes.png)
 ![S11 over the band](doc/s11_band.png)
 ![Baseband of the whole receiver](doc/chain_baseband.png)
 
-The plots are drawn by `make plots` (`doc/plots.py`) from the runs named in their captions.
+The three plots are drawn by `doc/plots.py` from the same CI run (`python3 doc/plots.py build/signoff/keitrimreceiver`); each names its run folders.
 
-Open cases, and the parts not built yet, stand in `signoff/pending`, which CI prints. The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain and the LNA noise at the passive pairings that the locked corners leave out (`signoff/crossings.toml`, outside CI); its results are in the design notes, Quad near triode at 85 C with high passives.
+CI's whole run took @@CI_MIN@@ minutes of wall time on this machine's 8 cores; most of it goes to the chain (8 to 10 minutes a corner) and rx_noise (about 15 minutes a corner), which simulate the extracted core's 330 transistors (design notes, Simulation time of the extracted core).
+
+Open cases, and the parts not built yet, stand in `signoff/pending`, which CI prints. The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain and the LNA noise, with the extracted core, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI); its results are in the design notes, Crossing runs with the drawn core.
 
 ## Set-up and use
 
-On a fresh machine, two commands do all the set-up and use. The first simulates the whole receiver at typical and prints its gain and power; the second runs the tests.
+On a fresh machine, two commands do all the set-up and use. The first draws lna_core, extracts it and simulates the whole receiver at typical, then prints its gain and power (about 10 minutes, most of it the extracted core's transient); the second runs the tests.
 
     make run
     make test
@@ -80,10 +102,12 @@ On a fresh machine, two commands do all the set-up and use. The first simulates 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: lna_core, lna_input, mixer, lo_buffer, bias |
+| `layout/` | Magic script that draws lna_core, and the core's own tank bench |
 | `spice/` | coil model, the lna level and the top level keitrimreceiver |
 | `benches/` | ngspice decks and their Python drivers, one bench per figure |
 | `keitrim/` | the trim procedure and the measurement code |
 | `tests/` | pytest tests of the trim procedure and the measurement code |
-| `signoff/` | the locked limits, the signoff configuration and the pending list |
-| `doc/` | design review record and design notes |
+| `signoff/` | the locked limits, the signoff configurations and the pending list |
+| `design/` | design runs outside CI (`make crossings`) |
+| `doc/` | design review record, design notes, plots and their scripts |
 | `.ci/run` | CI: build from source, tests, whole sign-off |
