@@ -3,7 +3,9 @@ keitrimreceiver design notes
 ======================================
 
 Each design failure met while building the macro is kept here with its
-cause and its fix. Figures name the run that gave them.
+cause and its fix. Figures name the run that gave them. Runs named
+``readme_*`` are of the schematic first cut, before lna_core was drawn;
+runs named ``x*`` are of the extracted core, ``s*`` of the schematic.
 
 1 Benches
 =========
@@ -283,10 +285,11 @@ corners held: gain at least 20.20 dB and LNA noise figure at most 3.31 dB
 2.5 Quad below Vdsat with high passives and at -25 dBm
 ------------------------------------------------------
 
-A -25 dBm tone at ss_n40C_1v62 put the quad 24.8 mV below Vdsat, while
-the gm devices kept 116 mV; at ss_85C_1v62, with low passives, the quad
-kept 227 mV and the gm devices 49 mV (runs s_chain_<corner>_25,
-schematic, ``--at prf=-25``). The shortfall follows the poly load, not
+A -25 dBm tone at ss_n40C_1v62 put the quad 24.8 mV below Vdsat (M1 at
+2 mA a side), while the gm devices kept 116 mV; at ss_85C_1v62, with low
+passives, the quad kept 227 mV and the gm devices 49 mV (runs
+s_chain_ssn40_25 and s_chain_ss_85C_1v62_25, schematic,
+``--at prf=-25``). The shortfall follows the poly load, not
 the transistors: high resistors drop more of the supply across the load
 at the same current, and the baseband swing adds to it. Fix at the cause:
 the bleed reference rose from 20 to 25 uA (MNbleed 5 um in place of 4 um),

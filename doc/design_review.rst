@@ -226,7 +226,10 @@ the schematic (``--schematic``), in build/signoff/; "CI" is the whole
        wide gate feed (design notes 3.2 to 3.4); M1 at 2.5 mA a side
        (2.7).
      - chain at every locked corner on the extracted core (CI).
-     - @@F14@@
+     - Met on the extracted core with its metal resistance: least
+       conversion gain 20.20 dB at ss_85C_1v62 (CI, commit d426e1f),
+       against the 19.5 dB target; at least 20.51 dB at the crossings
+       (make crossings, design notes 2.6).
    * - 15
      - Quad below Vdsat at -25 dBm at ss_n40C_1v62 and at -40 dBm at
        85 C, 1.62 V with high passives.
@@ -239,7 +242,15 @@ the schematic (``--schematic``), in build/signoff/; "CI" is the whole
        corners.
      - Met: least quad margin 72.4 mV at the crossings (-40 dBm) and
        40.9 mV at ss_n40C_1v62 with -25 dBm, gm at least 132 mV
-       (schematic core, the harder case). @@F15@@
+       (schematic core, the harder case). On the extracted core
+       the least quad margin at -40 dBm is 208.5 mV at the locked corners
+       (CI) and 75.0 mV at the crossings (make crossings), and 77.0 mV
+       at ss_n40C_1v62 with -25 dBm (run x4_chain_ssn40_25, M1 at
+       2 mA). The other locked corners at -25 dBm were run on the
+       schematic only, with M1 at 2 mA: quad 205 mV at tt and 196 mV
+       at ff before the bleed change (runs s_chain_tt_27C_1v80_25 and
+       s_chain_ffn40_25), 302 mV at ss_85C_1v62 after it (run
+       s_chainb_ss_85C_1v62_25).
    * - 16
      - No figure shows that the LNA is stable off band.
      - minor
@@ -247,7 +258,9 @@ the schematic (``--schematic``), in build/signoff/; "CI" is the whole
      - lna_match prints the least real part of the differential input
        and tank impedances from 0.1 to 20 GHz at codes 0 and 7; tests
        of the measurement in tests/test_bench_parts.py.
-     - @@F16@@
+     - Met: least real part of the input 103.5 ohm and of the tank
+       0.208 ohm (at 20 GHz, where the tank capacitance shorts it) over
+       the four locked corners, extracted core (CI).
    * - 17
      - The chain's headroom window is 245 periods of 2.452 GHz.
      - minor

@@ -24,7 +24,7 @@ Every block is on transistors. The LNA core (lna_core) is drawn in Magic by `lay
 
 ## Results
 
-Each figure below is the worst over the corners that its row runs at, from CI's whole run of `signoff run signoff/keitrimreceiver.toml` on a clean clone of commit e1d5351 on 2026-12-22 (`.ci/run`), whose run folders are build/signoff/keitrimreceiver/spec/BENCH/CORNER. In that run lna_core is extracted with `parasitics = "rc"` and the other four blocks are schematics; the column Source says so for each row.
+Each figure below is the worst over the corners that its row runs at, from CI's whole run of `signoff run signoff/keitrimreceiver.toml` on a clean clone of commit d426e1f on 2026-12-22 (`.ci/run`), whose run folders are build/signoff/keitrimreceiver/spec/BENCH/CORNER. In that run lna_core is extracted with `parasitics = "rc"` and the other four blocks are schematics; the column Source says so for each row.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -38,9 +38,9 @@ Each figure below is the worst over the corners that its row runs at, from CI's 
 | model_gain_agreement | at most 1 dB | not built yet | | pending: needs the Verilog-A model |
 | input_p1db | at least -25 dBm | not built yet | | pending: needs the Verilog-A model |
 | output_offset | -50 to 50 mV, 3 sigma | 15.0 mV (mean 1.3 mV, sigma 4.6 mV, 30 samples) | tt_27C_1v80 | extracted core |
-| supply_power | at most 24 mW | 19.18 mW | ff_n40C_1v98 | extracted core |
-| rx_noise_figure_dsb (stretch, estimate) | at most 8 dB | @@RXNF@@ | @@RXNFC@@ | extracted core |
-| flicker_corner (stretch, estimate) | at most 1 MHz | @@RXFC@@ | @@RXFCC@@ | extracted core |
+| supply_power | at most 24 mW | 16.87 mW | tt_27C_1v80 (the row's corner; 19.18 mW at ff_n40C_1v98) | extracted core |
+| rx_noise_figure_dsb (stretch, estimate) | at most 8 dB | 7.31 dB | ss_85C_1v62 | extracted core |
+| flicker_corner (stretch, estimate) | at most 1 MHz | 0.106 MHz | ss_85C_1v62 | extracted core |
 
 The figures at every corner, from the same run:
 
@@ -58,8 +58,8 @@ The figures at every corner, from the same run:
 | lna_match zout_re_min_ohm (tank, same sweep) | 0.216 | 0.226 | 0.212 | 0.208 |
 | lna_band flatness_db (worst of four supply and temperature points) | 0.48 | 0.51 | 0.99 | 1.08 |
 | tank min_step_mhz | 51.3 | 52.4 | 49.7 | 50.2 |
-| rx_noise nf_dsb_db (estimate, 32 LO phases) | @@RX_TT@@ | @@RX_SS85@@ | @@RX_SSN40@@ | @@RX_FF@@ |
-| rx_noise flicker_corner_mhz (estimate) | @@FC_TT@@ | @@FC_SS85@@ | @@FC_SSN40@@ | @@FC_FF@@ |
+| rx_noise nf_dsb_db (estimate, 32 LO phases) | 5.56 | 7.31 | 4.76 | 4.02 |
+| rx_noise flicker_corner_mhz (estimate) | 0.076 | 0.106 | 0.030 | 0.057 |
 
 The rx_noise figures are estimates from .ac transfers and .noise densities at 32 frozen LO phases, with no mismatch: ngspice has no periodic noise analysis. Their rows are stretch rows and gate nothing.
 
@@ -67,12 +67,12 @@ The mixer's headroom cases that once failed are rows of `signoff/quad_headroom.t
 
 | Row | Limit | Figure | Corner, tone |
 |---|---|---|---|
-| crossing_quad_margin | at least 0 mV | @@QH1@@ | ss and ff at 85 C, 1.62 V, high passives; -40 dBm |
-| crossing_gm_margin | at least 0 mV | @@QH2@@ | the same |
-| strong_quad_margin | at least 0 mV | @@QH3@@ | ss_n40C_1v62, -25 dBm |
-| strong_gm_margin | at least 0 mV | @@QH4@@ | the same |
+| crossing_quad_margin | at least 0 mV | 72.4 mV (ss_85C_1v62_highrc) | ss and ff at 85 C, 1.62 V, high passives; -40 dBm |
+| crossing_gm_margin | at least 0 mV | 204.4 mV (ff_85C_1v62_highrc) | the same |
+| strong_quad_margin | at least 0 mV | 40.9 mV | ss_n40C_1v62, -25 dBm |
+| strong_gm_margin | at least 0 mV | 132.0 mV | the same |
 
-The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and the mixer's input as load: the least step of the tank centre between codes is @@LC_STEP@@ in the same CI run. The core takes @@LC_AREA@@ um2. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS, and a planted circuit fault (input DC blocks a quarter of their capacitance, `tests/faults/input_dc_block.patch`) fails input_match.
+The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and the mixer's input as load: the least step of the tank centre between codes is 49.6 MHz (ss_n40C_1v62) in the same CI run. The core takes 14,269 um2. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS, and a planted circuit fault (input DC blocks a quarter of their capacitance, `tests/faults/input_dc_block.patch`) fails input_match.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
@@ -84,7 +84,7 @@ The picture is drawn from the GDS by `make layout-png` (`doc/layout_png.py`).
 
 The three plots are drawn by `doc/plots.py` from the same CI run (`python3 doc/plots.py build/signoff/keitrimreceiver`); each names its run folders.
 
-CI's whole run took @@CI_MIN@@ minutes of wall time on this machine's 8 cores; most of it goes to the chain (8 to 10 minutes a corner) and rx_noise (about 15 minutes a corner), which simulate the extracted core's 330 transistors (design notes, Simulation time of the extracted core).
+CI's whole run took 60 minutes of wall time on this machine's 8 cores, of which its first 25 minutes shared the cores with an earlier run that had not been stopped; most of it goes to the chain (8 to 10 minutes a corner) and rx_noise (about 15 minutes a corner), which simulate the extracted core's 330 transistors (design notes, Simulation time of the extracted core).
 
 Open cases, and the parts not built yet, stand in `signoff/pending`, which CI prints. The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain and the LNA noise, with the extracted core, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI); its results are in the design notes, Crossing runs with the drawn core.
 
