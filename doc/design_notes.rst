@@ -484,3 +484,15 @@ gain at code 5 (12.17 dB against 13.81 dB with every wiring resistor at
 in the straps, 0.38 dB in the gate nets and 0.25 dB in the source and
 cascode nets. The LNA current of 2.7 buys it back. Shorter switch fingers
 or a wider via4 row at the fixed MIM would take some of it; not tried.
+
+3.7 Stale bias in the core's own tank bench
+-------------------------------------------
+
+The tank bench of signoff/lna_core.toml biases the core from fixed
+voltages taken from the bias block at typical. Reading the change once
+more showed that they were still those of M1 at 1.5 mA with 7 um fingers
+(0.723 V and 1.476 V), so the row on the core alone judged a core at
+another current than the macro's. They are now the operating point of the
+bias block at tt_27C_1v80 with M1 at 2.5 mA (0.774 V and 1.534 V, an
+``op`` of the macro by hand). The whole CI run of the README predates this
+change; ``signoff run signoff/lna_core.toml`` was run again after it.

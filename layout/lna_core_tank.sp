@@ -1,8 +1,8 @@
 * lna_core_tank.sp    tank centre of lna_core alone at the eight codes
 * ============================================================================
 * The core with its three coil pairs, biased at the typical operating point
-* of the bias block (lna_vg 0.723 V, lna_vcas 1.476 V). Each tank node
-* carries the mixer's input at 2.44 GHz (44 ohm in series with 139 fF, from
+* of the bias block (lna_vg 0.774 V, lna_vcas 1.534 V, M1 at 2.5 mA). Each
+* tank node carries the mixer's input at 2.44 GHz (44 ohm in series with 139 fF, from
 * an AC run of the mixer at typical) and 40 fF of routing, as in lna.spice.
 .param code=0
 .param b2={floor(code/4)} b1={floor((code-4*b2)/2)} b0={code-4*b2-2*b1}
@@ -10,8 +10,8 @@
 
 * supply, bias and code bits
 vdd     vdd   0  {vdd}
-vvg     vg    0  0.723
-vvcas   vcas  0  1.476
+vvg     vg    0  0.774
+vvcas   vcas  0  1.534
 vcode2  code2 0  {vdd*b2}
 vcode1  code1 0  {vdd*b1}
 vcode0  code0 0  {vdd*b0}

@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l5 lab=c_p}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 lab=g_p}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 lab=s_p}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l8 lab=vss}
-T {60 x 3.5 um, 1.5 mA; short fingers for low gate resistance} -60 -150 0 0 0.3 0.3 {}
+T {60 x 3.5 um, 2.5 mA; short fingers for low gate resistance} -60 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=Cexp model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -230 0 0 {name=l9 lab=g_p}
 C {devices/lab_pin.sym} 200 -170 0 0 {name=l10 lab=s_p}
