@@ -72,7 +72,7 @@ The mixer's headroom cases that once failed are rows of `signoff/quad_headroom.t
 | strong_quad_margin | at least 0 mV | 40.9 mV | ss_n40C_1v62, -25 dBm |
 | strong_gm_margin | at least 0 mV | 132.0 mV | the same |
 
-The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and the mixer's input as load: the least step of the tank centre between codes is 49.6 MHz (ss_n40C_1v62) in the same CI run. The core takes 14,269 um2. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS, and a planted circuit fault (input DC blocks a quarter of their capacitance, `tests/faults/input_dc_block.patch`) fails input_match.
+The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and the mixer's input as load: the least step of the tank centre between codes is 49.6 MHz (ss_n40C_1v62), from `signoff run signoff/lna_core.toml` on a clean clone of commit 1bbb0c6, run after the core's tank bench was given the present bias (design notes, Stale bias in the core's own tank bench); the rest of this section's figures are from the CI run above. The core takes 14,269 um2. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS, and a planted circuit fault (input DC blocks a quarter of their capacitance, `tests/faults/input_dc_block.patch`) fails input_match.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
