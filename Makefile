@@ -11,9 +11,9 @@ PYTHON  ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists run sim figures plots crossings test signoff clean
+.PHONY: all deps netlists model run sim figures plots crossings test signoff clean
 
-all: netlists
+all: netlists model
 
 # leaf cells
 netlists: $(NETLISTS)
@@ -23,41 +23,49 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.xschem.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(@D)/$*.xschem.log)"; rm -f $@; exit 1; }
 
+# Verilog-A model, compiled for ngspice
+model: build/model/keitrimreceiver.osdi
+
+build/model/keitrimreceiver.osdi: model/keitrimreceiver.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # Python packages that the benches and tests import
 deps:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.24" "pytest>=7"
 
 # whole receiver at typical: conversion gain and supply power
-run: deps netlists layout
+run: deps netlists layout model
 	signoff sim $(CONFIG) chain --corner tt_27C_1v80
 
 # one bench at one corner
-sim: deps netlists layout
+sim: deps netlists layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the README's figures: each bench at each corner, one run folder each
 CORNERS := tt_27C_1v80 ss_85C_1v62 ss_n40C_1v62 ff_n40C_1v98
-BENCHES := chain lna_noise lna_match lna_band tank rx_noise
-figures: deps netlists layout
+BENCHES := chain lna_noise lna_match lna_band tank rx_noise trim model
+figures: deps netlists layout model
 	@set -e; for b in $(BENCHES); do for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$b --corner $$c -j 1 --out build/signoff/readme_$${b}_$$c; done; done
 	signoff sim $(CONFIG) offset --corner tt_27C_1v80 -j 1 --out build/signoff/readme_offset_tt_27C_1v80
 
-# the datasheet plots in doc/, from the runs of make figures
+# the datasheet plots in doc/, from the runs of make figures; after a whole
+# run, python3 doc/plots.py build/signoff/keitrimreceiver
 plots: deps
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check "matplotlib>=3.7"
 	$(PYTHON) doc/plots.py
 
-# design runs outside CI: chain and lna_noise at the passive pairings that the locked corners leave out
+# design runs outside CI: chain, lna_noise and the model at the passive pairings that the locked corners leave out
 CROSSINGS := ss_85C_1v62_highrc ss_n40C_1v62_lowrc ff_n40C_1v98_lowrc ff_85C_1v62_lowrc ff_85C_1v62_highrc
-crossings: deps netlists layout
-	@set -e; for b in chain lna_noise; do for c in $(CROSSINGS); do \
+crossings: deps netlists layout model
+	@set -e; for b in chain lna_noise model; do for c in $(CROSSINGS); do \
 	  signoff sim design/crossings.toml $$b --corner $$c -j 1 --out build/signoff/crossing_$${b}_$$c; done; done
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	signoff run $(CONFIG)
 
 clean:

@@ -64,13 +64,15 @@ def schematic_core(netlist):
     return re.search(r"(?im)^xm1p\s", body[0]) is not None
 
 
-def deck(corner, body, params=None, temp=None, vdd=None):
-    """One runnable deck: header, cells, SPICE levels, the run's parameters, the bench deck, then temperature and supply."""
-    lines = [f"* {pathlib.Path(body).stem} at {corner.name}",
-             f".include {corner.header}",
-             f".include {corner.netlist}"]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
+def deck(corner, body, params=None, temp=None, vdd=None, levels=LEVELS, cells=True, extra=()):
+    """One runnable deck: header, cells, SPICE levels, the run's parameters and extra lines, the bench deck,
+    then temperature and supply. A model deck takes the model's level and no cells."""
+    lines = [f"* {pathlib.Path(body).stem} at {corner.name}", f".include {corner.header}"]
+    if cells:
+        lines.append(f".include {corner.netlist}")
+    lines += [f".include {ROOT / level}" for level in levels]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    lines += list(extra)
     source = ROOT / body
     for line in source.read_text().splitlines()[1:]:
         if line.strip().lower() == ".end":

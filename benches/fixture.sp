@@ -1,8 +1,6 @@
 * fixture.sp    macro with supply, reference, code bits and loads
 * ============================================================================
-* supply and reference
-vdd     vdd   0  {vdd}
-iref    0     iref  20u
+.include ports.sp
 
 * tank code from the trim register (code is set by the deck or its driver)
 .param b2={floor(code/4)} b1={floor((code-4*b2)/2)} b0={code-4*b2-2*b1}
@@ -13,14 +11,5 @@ vcode0  code0 0  {vdd*b0}
 * balun: 100 ohm differential source, resistors held at 290 K for the noise figure
 rrf_p   erf_p rf_p 50 temp=16.85
 rrf_n   erf_n rf_n 50 temp=16.85
-
-* LO feed, 50 ohm per side
-rlo_p   elo_p lo_p 50
-rlo_n   elo_n lo_n 50
-
-* baseband load
-cbb_p   bb_p  0  1p
-cbb_n   bb_n  0  1p
-rbb     bb_p  bb_n 20k
 
 xdut vdd 0 rf_p rf_n lo_p lo_n bb_p bb_n iref code2 code1 code0 keitrimreceiver

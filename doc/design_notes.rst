@@ -496,3 +496,79 @@ another current than the macro's. They are now the operating point of the
 bias block at tt_27C_1v80 with M1 at 2.5 mA (0.774 V and 1.534 V, an
 ``op`` of the macro by hand). The whole CI run of the README predates this
 change; ``signoff run signoff/lna_core.toml`` was run again after it.
+
+4 Model
+=======
+
+Runs named ``dev_*`` below are ``signoff sim`` runs of the model and trim
+benches on the schematic core (``--schematic``) at tt_27C_1v80, and runs
+named ``x_*`` are of the extracted core, each in build/signoff/.
+
+4.1 Tanh limits softer than the transistors
+-------------------------------------------
+
+The first model limited the LNA current with a tanh at M1's bias current
+and the tank voltage with a tanh in the mixer. The compression fit then
+found its best mixer limit at the end of its range (run dev_model2): the
+LNA's tanh alone dropped the gain by 0.89 dB at -20.75 dBm, where the
+transistors dropped 0.46 dB. The transistor chain's drops follow the
+mixer alone (0.44, 0.88 and 1.54 dB at 0.3, 0.4 and 0.5 V of differential
+tank swing in the mixer's own stepped run), and a class-A input pair
+hardly compresses before its trough reaches zero. A tanh fitted to the
+mixer's drops left an rms error of 0.23 dB over the drops of 0.3 dB or
+more, and put the 1 dB point about 1 dB early, because the quad cuts off
+more sharply than a tanh bends.
+
+Both limits are now ``x / (1 + (x/L)^(2p))^(1/(2p))``, which is close to a
+tanh at p = 1 and sharper above it. The LNA's limit is twice M1's bias
+current with p = 4, since the drain current swings from zero to twice its
+bias; the mixer's limit and knee are fitted to the transistors. On the
+same run's drops the fit leaves 0.024 dB rms, and its 1 dB point is
+-18.01 dBm against -18.08 dBm interpolated from the transistors. The
+whole bench then gave a P1dB of -18.01 dBm, and the transistor chain
+dropped 0.98 dB at that level (run dev_model4).
+
+4.2 Level plan from the mixer alone
+-----------------------------------
+
+The transistor chain is stepped around a P1dB estimated from a stepped
+run of the mixer alone, which costs about a minute. With the tanh LNA of
+4.1 that estimate was 4.7 dB low, and the bench needed three runs of the
+chain before the gain had dropped 1.5 dB (run dev_model2). With the
+limits of 4.1 the estimate lay within 0.2 dB, and one run of three levels
+was enough (run dev_model4).
+
+4.3 Repeated time points in the model's sweep
+---------------------------------------------
+
+The model's swept level is one 8 us transient. At 5 us, a whole number of
+LO periods, the LO's breakpoint met the running time and ngspice took
+hundreds of steps below the printed resolution, so the table held one
+time many times with values that differ in the tenth digit; the table
+reader stopped on a time that does not increase (run dev_model3). Such
+rows are now dropped when their values agree within a millionth of the
+column's span, and a repeated time with other values is still an error.
+
+4.4 Last window past the end of the run
+---------------------------------------
+
+A stepped run stopped at the end of its last window, and the window's end
+computed in Python came out a few attoseconds past the last time point, so
+the amplitude measurement rejected the window (run dev_model). Stepped
+runs now go on for 1 ns past their last window.
+
+4.5 Size of the model fault
+---------------------------
+
+The model fault was first sized for a bleed of 35 % of the gm current,
+where a doubled bleed still left the P1dB near -24.6 dBm at ff_n40C_1v98.
+The bleed is now 0.41 mA of 0.82 mA a side (operating point of the mixer
+with its bias, tt_27C_1v80, schematic). A bleed replica drawn at half a
+finger doubles the bleed: the operating point then gives 0.74 mA of bleed
+and about 0.10 mA of quad current a side, and a ratio 2.5 times too large
+would leave none, so that the mixer would not convert at all and the
+bench could not fit a limit. The fault is therefore the half-finger
+replica. On the schematic core at ff_n40C_1v98 it moves the model's P1dB
+to -26.8 dBm, under the specification's -25 dBm, with the transistor
+chain dropping 0.96 dB at that level (run fault_model, in a patched copy
+of the project).

@@ -1,7 +1,8 @@
 # ============================================================================
 # plots.py    the datasheet plots in doc/, drawn from the README's runs
 # ============================================================================
-"""Draw doc/tank_codes.png, doc/s11_band.png and doc/chain_baseband.png.
+"""Draw doc/tank_codes.png, doc/s11_band.png, doc/lna_band.png, doc/compression.png and
+doc/chain_baseband.png.
 
 Each plot is drawn from the run folders that `make figures` leaves in
 build/signoff/readme_BENCH_CORNER, or from a whole sign-off's folder
@@ -18,6 +19,7 @@ import sys
 import textwrap
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -25,11 +27,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from keitrim import measure  # noqa: E402
+from keitrim import measure, model_fit  # noqa: E402
+from benches import model, model_params  # noqa: E402
 
 RUNS = ROOT / "build" / "signoff"
 CORNERS = ("tt_27C_1v80", "ss_85C_1v62", "ss_n40C_1v62", "ff_n40C_1v98")
 TRIM_TONE = 2.442e9
+BAND = (2.400e9, 2.4835e9)
 
 
 WHOLE = None    # a whole sign-off's folder, when given
@@ -93,6 +97,45 @@ def s11_band():
     save(figure, "s11_band.png", runs)
 
 
+def lna_band():
+    runs = [run_name("model", corner) for corner in CORNERS]
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        code = int(measure.read_values(run_file("model", corner, "command.log").read_text(), need=["code"])["code"])
+        table = measure.read_table(run_file("model", corner, f"lna_codes_{code}"))
+        axes.plot(table["freq"] / 1e9, 20 * np.log10(table["gain"]), label=f"{corner}, code {code}")
+    axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85")
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("tank over available input (dB)")
+    axes.set_title("LNA gain into the mixer at the trimmed code; shaded: the band", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    save(figure, "lna_band.png", runs)
+
+
+def compression():
+    runs = [run_name("model", corner) for corner in CORNERS]
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    steps = model_fit.schedule(model.SWEEP, model_params.FIRST, model_params.SETTLE, model_params.STEP_WINDOW)
+    for index, corner in enumerate(CORNERS):
+        colour = f"C{index}"
+        gains = model_params.stepped_gains(run_file("model", corner, "stepped_model"), steps, model_fit.dbm_amplitude)
+        axes.plot(model.SWEEP[1:], gains[1:], color=colour, linewidth=1, label=f"{corner}, model")
+        values = measure.read_values(run_file("model", corner, "command.log").read_text(),
+                                     need=["gain_transistor_db", "p1db_dbm", "p1db_check_drop_db"])
+        axes.plot(values["p1db_dbm"], values["gain_transistor_db"] - values["p1db_check_drop_db"], "o",
+                  color=colour, markersize=5)
+    axes.set_xlabel("available input power (dBm)")
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_title("Gain against input level from the model; dots: the transistors at the model's P1dB",
+                   fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    save(figure, "compression.png", runs)
+
+
 def chain_baseband():
     run = run_name("chain", "tt_27C_1v80")
     table = measure.read_table(run_file("chain", "tt_27C_1v80", "chain.txt"))
@@ -118,6 +161,8 @@ if __name__ == "__main__":
     try:
         tank_codes()
         s11_band()
+        lna_band()
+        compression()
         chain_baseband()
     except measure.MeasureError as error:
         raise SystemExit(f"plots: {error}") from None

@@ -18,6 +18,7 @@ EDGE_SLACK      = 1e-9
 PERIOD_SLACK    = 0.01
 NOISE_SLACK     = 1e-9
 S11_FLOOR_DB    = -200.0
+REPEAT_SLACK    = 1e-6
 Z0_DIFFERENTIAL = 100.0
 
 
@@ -154,6 +155,28 @@ def read_table(path) -> dict[str, np.ndarray]:
             )
         table.setdefault(name, data[:, column].copy())
     return table
+
+
+def drop_repeats(table) -> dict[str, np.ndarray]:
+    """A transient table without the rows that repeat the time of the row before.
+
+    ngspice can write many points at one printed time where a breakpoint
+    forces tiny steps. Their values must agree within REPEAT_SLACK of each
+    column's span; otherwise the table is an error.
+    """
+    time = _series("time", table.get("time"), minimum=2)
+    columns = {name: _series(name, values) for name, values in table.items()}
+    for name, values in columns.items():
+        _paired(("time", name), time, values)
+    same_time = np.concatenate(([False], np.diff(time) == 0))
+    same_row = same_time.copy()
+    for values in columns.values():
+        slack = REPEAT_SLACK * max(float(np.ptp(values)), float(np.abs(values).max()) * 1e-3)
+        same_row[1:] &= np.abs(values[1:] - values[:-1]) <= slack
+    if np.any(same_time & ~same_row):
+        index = int(np.flatnonzero(same_time & ~same_row)[0])
+        raise MeasureError(f"time {time[index]} s repeats at row {index} with other values")
+    return {name: values[~same_row] for name, values in columns.items()}
 
 
 def noise_contributions(table) -> dict[str, np.ndarray]:

@@ -1,0 +1,182 @@
+# ============================================================================
+# model_params.py    Verilog-A model characterisation at the bench's corner
+# ============================================================================
+"""Block simulations of the transistor macro, and the model parameters fitted to them.
+
+The trim and model benches each call this at their own corner: benches
+share no results. The small-signal part is lna() and mixer(); the model
+bench adds the compression fit on top.
+"""
+
+import math
+
+import numpy
+
+from keitrim import measure, model_fit
+
+from benches import common
+
+MODEL_LEVELS = ("spice/keitrimreceiver_model.spice",)
+
+RF, LO = 2.452e9, 2.432e9          # chain tone and LO of lo_running.sp
+INTERMEDIATE = RF - LO
+WINDOW = (20e-9, 120e-9)           # whole IF periods, after the LO coupling has settled
+VTANK = 0.01                       # mixer drive per side, well inside its linear range
+ZOUT_BAND = (1e6, 300e6)           # RC fit of the baseband port
+
+# stepped tones: the first window opens after the LO coupling has settled,
+# each later one after a short settling; one IF period each
+FIRST, SETTLE, RAMP = 20e-9, 8e-9, 1e-9
+STEP_WINDOW = 1 / INTERMEDIATE
+TAIL = 1e-9                        # run past the last window
+
+# fixed model parts: the tank coil only sets the impedance level, the LO
+# tanh is near a hard switch at the bench's LO swing
+MODEL_FIXED = {"m_lt": 0.85e-9, "m_vlo": 0.01, "m_rin": 100.0, "m_rlo": 1e3, "m_riref": 35e3}
+LNA_SWING = 2.0                    # the input pair's current swings from zero to twice its bias
+LNA_KNEE = 4.0
+SWITCH_GAIN = 2 / math.pi          # IF output of a hard-switched mixer per unit of tank voltage
+
+
+# ----------------------------------------------------------------------------
+# LNA at each code
+# ----------------------------------------------------------------------------
+
+def lna(corner):
+    """Tank resonance of each code from the AC sweep, M1's current and the supply current."""
+    output = common.ngspice(corner, "lna_codes", common.deck(corner, "benches/lna_codes.sp"))
+    values = measure.read_values(output, need=["lna_current", "supply_current"])
+    sweeps, resonances = [], []
+    for code in range(8):
+        table = measure.read_table(corner.folder / f"lna_codes_{code}")
+        sweeps.append((table["freq"], table["gain"]))
+        resonances.append(model_fit.fit_rlc(table["freq"], table["gain"]))
+    if values["lna_current"] <= 0 or values["supply_current"] <= 0:
+        raise measure.MeasureError(f"operating point: LNA {values['lna_current']} A, supply {values['supply_current']} A")
+    return {"sweeps": sweeps, "resonances": resonances,
+            "lna_current": values["lna_current"], "supply_current": values["supply_current"]}
+
+
+def gain_at(sweep, freq):
+    """LNA gain of one code's sweep at a frequency that the sweep holds."""
+    frequency, gain = sweep
+    index = int(numpy.argmin(abs(frequency - freq)))
+    if abs(frequency[index] - freq) > 1e-6 * freq:
+        raise measure.MeasureError(f"the LNA sweep holds no point at {freq} Hz")
+    return float(gain[index])
+
+
+# ----------------------------------------------------------------------------
+# Mixer
+# ----------------------------------------------------------------------------
+
+def _impedance(table):
+    band = (table["freq"] >= ZOUT_BAND[0]) & (table["freq"] <= ZOUT_BAND[1])
+    return model_fit.fit_rc(table["freq"][band], table["zre"][band] + 1j * table["zim"][band])
+
+
+def mixer(corner):
+    """Conversion gain, baseband port, common mode and offset of the mixer with its LO buffer and bias."""
+    common.ngspice(corner, "mixer_block", common.deck(corner, "benches/mixer_block.sp",
+                                                       {"frf": RF, "vtank": VTANK}))
+    loaded_r, loaded_c = _impedance(measure.read_table(corner.folder / "zout_loaded"))
+    open_r, open_c = _impedance(measure.read_table(corner.folder / "zout_open"))
+
+    table = measure.read_table(corner.folder / "mixer_tone")
+    time, positive, negative = table["time"], table["v(bb_p)"], table["v(bb_n)"]
+    baseband = measure.amplitude(time, positive - negative, INTERMEDIATE, *WINDOW)
+    gain = baseband / (2 * VTANK)
+    offset = measure.mean(time, positive - negative, *WINDOW)
+    common_mode = measure.mean(time, 0.5 * (positive + negative), *WINDOW)
+
+    # differential impedances; per side, R halves and C doubles
+    loaded = loaded_r / abs(1 + 2j * math.pi * INTERMEDIATE * loaded_r * loaded_c)
+    return {
+        "gain": gain,
+        "gc": gain / (SWITCH_GAIN * loaded / 2),
+        "rout": open_r / 2,
+        "cout": 2 * open_c,
+        "vdrop": corner.vdd - common_mode,
+        "ioff": -2 * offset / loaded_r,
+        "pole_hz": 1 / (2 * math.pi * loaded_r * loaded_c),
+    }
+
+
+def mixer_limit(corner):
+    """Tank voltage at which the mixer alone limits, from a stepped tank tone: the level plan's estimate."""
+    levels = [0.01, 0.1, 0.2, 0.3, 0.4, 0.5, 0.65, 0.8]      # differential tank amplitude, V
+    decibels = [20 * math.log10(level) for level in levels]
+    steps = model_fit.schedule(decibels, FIRST, SETTLE, STEP_WINDOW)
+    points = model_fit.envelope(steps, lambda db: 0.5 * 10 ** (db / 20), RAMP)
+    common.ngspice(corner, "mixer_stepped", common.deck(
+        corner, "benches/mixer_stepped.sp", {"frf": RF, "tstop": steps[-1].window[1] + TAIL}, extra=[pwl(points)]))
+    gains = stepped_gains(corner.folder / "stepped", steps, lambda db: 10 ** (db / 20))
+    drops = gains[0] - numpy.array(gains)
+    return model_fit.fit_limit(levels[1:], drops[1:], 1.0, 1.0, 1e9, LNA_KNEE, reference=levels[0], enough=0.0)
+
+
+def lna_limits(lna_part, mixer_limits=None):
+    """The model's limits: the LNA's from its bias current, the mixer's as given (or wide)."""
+    vlim, pmix = (mixer_limits.vlim, mixer_limits.pmix) if mixer_limits else (10.0, 1.0)
+    return model_fit.Limits(ilna=LNA_SWING * lna_part["lna_current"], plna=LNA_KNEE, vlim=vlim, pmix=pmix)
+
+
+# ----------------------------------------------------------------------------
+# Stepped tones
+# ----------------------------------------------------------------------------
+
+def pwl(points, name="venvelope", node="envelope"):
+    """A PWL source line from (time, value) points."""
+    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6g} {v:.8g}" for t, v in points) + ")"
+
+
+def stepped_gains(path, steps, amplitude):
+    """Gain in dB at each step of a stepped run, baseband over the step's input amplitude."""
+    table = measure.drop_repeats(measure.read_table(path))
+    time, baseband = table["time"], table["v(bb_p)"] - table["v(bb_n)"]
+    return [measure.gain_db(measure.amplitude(time, baseband, INTERMEDIATE, *step.window), amplitude(step.level_dbm))
+            for step in steps]
+
+
+# ----------------------------------------------------------------------------
+# Model parameters
+# ----------------------------------------------------------------------------
+
+def parameters(lna_part, mixer_part, limits):
+    """The model's m_* parameters."""
+    params = dict(MODEL_FIXED)
+    for code, resonance in enumerate(lna_part["resonances"]):
+        params[f"m_f0_{code}"] = resonance.centre
+        params[f"m_q_{code}"] = resonance.q
+        params[f"m_gpk_{code}"] = resonance.peak
+    params |= {
+        "m_ilna": limits.ilna,
+        "m_plna": limits.plna,
+        "m_idd": lna_part["supply_current"],
+        "m_gc": mixer_part["gc"],
+        "m_vlim": limits.vlim,
+        "m_pmix": limits.pmix,
+        "m_rout": mixer_part["rout"],
+        "m_cout": mixer_part["cout"],
+        "m_vdrop": mixer_part["vdrop"],
+        "m_ioff": mixer_part["ioff"],
+    }
+    return params
+
+
+def transconductance(params, code):
+    """The model's LNA transconductance at a code, as the Verilog-A computes it."""
+    omega = 2 * math.pi * params[f"m_f0_{code}"]
+    return params[f"m_gpk_{code}"] / (params[f"m_q_{code}"] * omega * params["m_lt"])
+
+
+def write(path, params, corner):
+    """The parameters as .param lines, for a designer's deck."""
+    lines = [f"* keitrimreceiver model parameters at {corner.name}, written by the model bench",
+             *(f".param {name}={value:.8g}" for name, value in params.items())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def model_deck(corner, body, params, run=None, extra=()):
+    """A deck of the model in place of the transistors."""
+    return common.deck(corner, body, params | (run or {}), levels=MODEL_LEVELS, cells=False, extra=extra)

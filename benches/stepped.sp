@@ -1,0 +1,23 @@
+* stepped.sp    whole macro, a 2.452 GHz tone stepped in level
+* ============================================================================
+* The driver adds venvelope (each side's EMF amplitude against time) and sets
+* frf and tstop. Transistors or model, as the driver includes.
+.include fixture.sp
+.include lo_running.sp
+.csparam tstop={tstop}
+
+brf_p erf_p 0 v = v(envelope) * sin(2 * pi * frf * time)
+brf_n erf_n 0 v = -v(envelope) * sin(2 * pi * frf * time)
+
+* KLU, as in the chain
+.options klu
+.save v(bb_p) v(bb_n)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p $&tstop 0 4p
+wrdata stepped v(bb_p) v(bb_n)
+.endc
+.end

@@ -1,0 +1,240 @@
+# ----------------------------------------------------------------------------
+# test_model_fit.py  model parameter fits
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from keitrim import model_fit
+from keitrim.measure import MeasureError
+from benches import model_params
+
+
+def rlc(freq, centre, q, peak):
+    return peak / np.abs(1 + 1j * q * (freq / centre - centre / freq))
+
+
+FREQ = np.linspace(2.0e9, 2.9e9, 451)
+
+
+# ----------------------------------------------------------------------------
+# Tank
+# ----------------------------------------------------------------------------
+
+def test_rlc_known_response():
+    fit = model_fit.fit_rlc(FREQ, rlc(FREQ, 2.453e9, 8.2, 7.1))
+    assert fit.centre == pytest.approx(2.453e9, rel=1e-9)
+    assert fit.q == pytest.approx(8.2, rel=1e-9)
+    assert fit.peak == pytest.approx(7.1, rel=1e-9)
+
+
+def test_rlc_tells_q_apart():
+    low = model_fit.fit_rlc(FREQ, rlc(FREQ, 2.45e9, 4.0, 7.0))
+    high = model_fit.fit_rlc(FREQ, rlc(FREQ, 2.45e9, 8.0, 7.0))
+    assert high.q / low.q == pytest.approx(2.0, rel=1e-6)
+
+
+def test_rlc_gain_at_centre_and_edge():
+    fit = model_fit.Resonance(centre=2.45e9, q=8.0, peak=7.0)
+    assert model_fit.rlc_gain(fit, 2.45e9) == pytest.approx(7.0)
+    edge = 2.45e9 * (math.sqrt(1 + 1 / (4 * 64)) + 1 / 16)
+    assert model_fit.rlc_gain(fit, edge) == pytest.approx(7.0 / math.sqrt(2))
+
+
+@pytest.mark.parametrize("freq, gain", [
+    (FREQ, np.where(FREQ > 0, np.nan, 0.0)),
+    (FREQ[:4], rlc(FREQ[:4], 2.45e9, 8, 7)),
+    (FREQ[::-1], rlc(FREQ[::-1], 2.45e9, 8, 7)),
+    (FREQ, rlc(FREQ, 3.2e9, 8, 7)),
+    (FREQ, -rlc(FREQ, 2.45e9, 8, 7)),
+    (None, None),
+])
+def test_rlc_garbled(freq, gain):
+    with pytest.raises(MeasureError):
+        model_fit.fit_rlc(freq, gain)
+
+
+def test_rc_known():
+    freq = np.geomspace(1e6, 300e6, 50)
+    z = 1 / (1 / 1.2e3 + 2j * np.pi * freq * 1.5e-12)
+    resistance, capacitance = model_fit.fit_rc(freq, z)
+    assert resistance == pytest.approx(1.2e3, rel=1e-9)
+    assert capacitance == pytest.approx(1.5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("z", [np.full(5, 100.0), np.full(5, -100 + 0j), np.full(5, np.nan + 0j), np.ones(3) + 0j])
+def test_rc_garbled(z):
+    with pytest.raises(MeasureError):
+        model_fit.fit_rc(np.geomspace(1e6, 1e8, 5), z)
+
+
+# ----------------------------------------------------------------------------
+# Compression
+# ----------------------------------------------------------------------------
+
+LIMITS = model_fit.Limits(ilna=4e-3, plna=4.0, vlim=0.45, pmix=1.6)
+
+
+def test_limiter_small_and_hard():
+    assert model_fit.limiter_gain(1e-4, 1.5)[0] == pytest.approx(1.0, rel=1e-6)
+    # a hard limiter: fundamental 4/pi of the limit
+    assert model_fit.limiter_gain(1e3, 8.0)[0] == pytest.approx(4 / (math.pi * 1e3), rel=2e-2)
+
+
+def test_limiter_against_fine_integral():
+    angles = np.linspace(0, 2 * np.pi, 200001)
+    wave = 1.3 * np.sin(angles)
+    limited = wave / (1 + wave ** 4) ** 0.25
+    fine = 2 * np.trapezoid(limited * np.sin(angles), angles) / (2 * np.pi) / 1.3
+    assert model_fit.limiter_gain(1.3, 2.0)[0] == pytest.approx(fine, rel=1e-6)
+
+
+def test_softlimit_is_odd_and_bounded():
+    x = np.array([-10.0, -0.01, 0.01, 10.0])
+    y = model_fit.softlimit(x, 0.5, 1.5)
+    assert y == pytest.approx(-y[::-1])
+    assert abs(y[0]) < 0.5 and y[2] == pytest.approx(0.01, rel=1e-4)
+
+
+def test_drop_grows_with_level_and_falls_with_limit():
+    drops = model_fit.model_drop_db([0.005, 0.02, 0.05], 0.06, 7.0, LIMITS)
+    assert drops[0] < drops[1] < drops[2]
+    wider = model_fit.Limits(LIMITS.ilna, LIMITS.plna, 0.9, LIMITS.pmix)
+    assert model_fit.model_drop_db(0.05, 0.06, 7.0, wider)[0] < drops[2]
+
+
+def synthetic(limits, levels):
+    amplitudes = np.array([model_fit.dbm_amplitude(level) for level in levels])
+    drops = model_fit.model_drop_db(amplitudes, 0.06, 7.0, limits) - model_fit.model_drop_db(amplitudes[0], 0.06, 7.0, limits)
+    return amplitudes, drops
+
+
+def fit(amplitudes, drops):
+    return model_fit.fit_limit(amplitudes[1:], drops[1:], 0.06, 7.0, LIMITS.ilna, LIMITS.plna, reference=amplitudes[0])
+
+
+def test_fit_limit_returns_known_limit():
+    amplitudes, drops = synthetic(LIMITS, [-40, -24, -22, -20, -18, -16])
+    found = fit(amplitudes, drops)
+    assert found.vlim == pytest.approx(0.45, rel=2e-2)
+    assert found.pmix == pytest.approx(1.6, abs=0.05)
+
+
+def test_fit_limit_tells_knees_apart():
+    soft = fit(*synthetic(model_fit.Limits(4e-3, 4.0, 0.45, 1.0), [-40, -24, -22, -20, -18, -16]))
+    sharp = fit(*synthetic(model_fit.Limits(4e-3, 4.0, 0.45, 3.0), [-40, -20, -18, -16, -14, -12]))
+    assert soft.pmix == pytest.approx(1.0, abs=0.05)
+    assert sharp.pmix == pytest.approx(3.0, abs=0.1)
+
+
+def test_fit_limit_ignores_small_drops():
+    amplitudes, drops = synthetic(LIMITS, [-40, -32, -30, -22, -20, -18, -16])
+    assert drops[1] < 0.3 and drops[2] < 0.3
+    skewed = drops.copy()
+    skewed[1:3] = [0.0, 0.29]     # settling error on the small drops
+    assert fit(amplitudes, skewed) == fit(amplitudes, drops)
+
+
+def test_fit_limit_needs_a_deep_drop():
+    amplitudes, drops = synthetic(LIMITS, [-40, -26, -25, -24, -23])
+    assert drops.max() < 1.5
+    with pytest.raises(MeasureError):
+        fit(amplitudes, drops)
+
+
+@pytest.mark.parametrize("drops", [[0.1, 0.2, 0.25, 1.6], [0.5, np.nan, 1.0, 1.6], [0.5, 1.6, 2.0]])
+def test_fit_limit_garbled(drops):
+    with pytest.raises(MeasureError):
+        model_fit.fit_limit([0.01, 0.02, 0.03, 0.04], drops, 0.06, 7.0, 4e-3, 4.0, reference=0.001)
+
+
+# ----------------------------------------------------------------------------
+# P1dB
+# ----------------------------------------------------------------------------
+
+def test_p1db_interpolates():
+    levels = [-50, -30, -25, -20, -15]
+    gains = [20.0, 19.9, 19.5, 18.7, 17.0]     # 1 dB below 20 between -25 and -20
+    assert model_fit.p1db(levels, gains) == pytest.approx(-25 + 5 * 0.5 / 0.8)
+
+
+def test_p1db_takes_the_first_crossing():
+    levels = [-50, -30, -25, -20, -15]
+    assert model_fit.p1db(levels, [20.0, 18.5, 19.5, 18.7, 17.0]) == pytest.approx(-50 + 20 / 1.5)
+    assert model_fit.p1db(levels, [20.0, 19.5, 18.5, 18.7, 17.0]) == pytest.approx(-30 + 5 * 0.5 / 1.0)
+
+
+@pytest.mark.parametrize("levels, gains", [
+    ([-15, -20, -25, -30, -50], [17.0, 18.7, 19.5, 19.9, 20.0]),
+    ([-50, -30, -25], [20.0, 19.9, 19.5]),
+    ([-50, -30, -25], [20.0, 19.9, np.nan]),
+    ([-50], [20.0]),
+    ("levels", "gains"),
+])
+def test_p1db_garbled(levels, gains):
+    with pytest.raises(MeasureError):
+        model_fit.p1db(levels, gains)
+
+
+def test_p1db_estimate_is_the_one_db_point():
+    level = model_fit.p1db_estimate(0.06, 7.0, LIMITS)
+    drop = model_fit.model_drop_db(model_fit.dbm_amplitude(level), 0.06, 7.0, LIMITS)[0]
+    assert drop == pytest.approx(1.0, abs=1e-6)
+
+
+def test_dbm_amplitude():
+    # -40 dBm into 100 ohm: 4.47 mV across the matched load
+    assert model_fit.dbm_amplitude(-40) == pytest.approx(4.4721e-3, rel=1e-4)
+    with pytest.raises(MeasureError):
+        model_fit.dbm_amplitude(float("nan"))
+
+
+# ----------------------------------------------------------------------------
+# Stepped tone
+# ----------------------------------------------------------------------------
+
+def test_schedule_windows():
+    steps = model_fit.schedule([-40, -30, -20], 20e-9, 8e-9, 50e-9)
+    windows = [time for step in steps for time in step.window]
+    assert windows == pytest.approx([20e-9, 70e-9, 78e-9, 128e-9, 136e-9, 186e-9])
+    assert [step.start for step in steps] == pytest.approx([0, 70e-9, 128e-9])
+
+
+def test_envelope_holds_then_ramps():
+    steps = model_fit.schedule([-40, -20], 20e-9, 8e-9, 50e-9)
+    points = model_fit.envelope(steps, lambda level: 10 ** (level / 20), 1e-9)
+    assert [value for point in points for value in point] == pytest.approx([0, 0.01, 70e-9, 0.01, 71e-9, 0.1])
+    with pytest.raises(MeasureError):
+        model_fit.envelope(steps, lambda level: level, 9e-9)
+
+
+def test_gain_at_needs_the_point():
+    sweep = (FREQ, rlc(FREQ, 2.45e9, 8, 7))
+    assert model_params.gain_at(sweep, 2.442e9) == pytest.approx(rlc(np.array([2.442e9]), 2.45e9, 8, 7)[0])
+    with pytest.raises(MeasureError):
+        model_params.gain_at(sweep, 2.4421e9)
+
+
+# ----------------------------------------------------------------------------
+# Repeated points
+# ----------------------------------------------------------------------------
+
+def test_drop_repeats_keeps_one_row():
+    from keitrim import measure
+    table = {"time": np.array([0.0, 1.0, 1.0, 1.0, 2.0]), "v": np.array([0.0, 0.5, 0.5, 0.5, 0.7])}
+    kept = measure.drop_repeats(table)
+    assert list(kept["time"]) == [0.0, 1.0, 2.0]
+    assert list(kept["v"]) == [0.0, 0.5, 0.7]
+
+
+@pytest.mark.parametrize("table", [
+    {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v": np.array([0.0, 0.5, 0.6, 0.7])},
+    {"time": np.array([0.0, 1.0, 2.0]), "v": np.array([0.0, 0.5])},
+    {"v": np.array([0.0, 0.5])},
+])
+def test_drop_repeats_garbled(table):
+    from keitrim import measure
+    with pytest.raises(MeasureError):
+        measure.drop_repeats(table)
