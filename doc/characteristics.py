@@ -22,10 +22,12 @@ OUT = ROOT / "doc" / "characteristics.rst"
 CORNERS = ("tt_27C_1v80", "ss_85C_1v62", "ss_n40C_1v62", "ff_n40C_1v98")
 
 SOURCES = {
-    "trim": "trim procedure on the model; extracted LNA AC",
-    "model": "model against transistors",
-    "offset": "transistors, extracted core, 30 mismatch samples",
-    "rx_noise": "transistors, extracted core (estimate)",
+    "trim.loss_db": "trim procedure on the model; extracted LNA AC",
+    "model.gain_error_db": "model against transistors",
+    "model.p1db_dbm": "model",
+    "offset.offset_mv": "transistors, extracted core, mismatch",
+    "rx_noise.nf_dsb_db": "transistors, extracted core (estimate)",
+    "rx_noise.flicker_corner_mhz": "transistors, extracted core (estimate)",
 }
 SOURCE = "transistors, extracted core"
 
@@ -71,7 +73,9 @@ def main(folder, run):
              "   * - Row", "     - Limit", *(f"     - {corner}" for corner in CORNERS), "     - Source"]
     for row in rows:
         found = values.get(row["name"], {})
-        corners = [corner for corner in CORNERS if corner in row.get("corners", CORNERS)]
+        # mismatch samples run at typical
+        allowed = row.get("corners", CORNERS[:1] if "samples" in row else CORNERS)
+        corners = [corner for corner in CORNERS if corner in allowed]
         if not found or any(corner not in found for corner in corners):
             raise SystemExit(f"characteristics: row {row['name']} has no value at some of {corners}")
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
@@ -86,7 +90,7 @@ def main(folder, run):
             else:
                 cells.append(f"{worst(row, found[corner]):.4g}")
         lines += [f"   * - {name}", f"     - {limit_text(row)}", *(f"     - {cell}" for cell in cells),
-                  f"     - {SOURCES.get(row['figure'].split('.')[0], SOURCE)}"]
+                  f"     - {SOURCES.get(row['figure'], SOURCE)}"]
     OUT.write_text("\n".join(lines) + "\n")
 
 

@@ -201,6 +201,14 @@ against 28 s, but wrote a noise file of one row, so the two noise
 analyses of each phase stay in a second deck with the sparse solver
 (hand runs of phase 0 of tt_27C_1v80). CI's wall time is in the README.
 
+The model bench adds one stepped transient of the extracted chain (about
+250 ns) and a 71 ns run at the model's P1dB at each corner, about 20
+minutes of CPU alone, and the model fault runs it again at every corner.
+In the CI run of commit 5912b87 the spec check took 82 minutes and the
+faults check 32 minutes of wall time on 8 cores, of which the first 75
+minutes shared the cores with the model's crossing runs and single design
+runs.
+
 2 Circuit
 =========
 
@@ -313,7 +321,7 @@ ss_85C_1v62_highrc, 85.6 and 204.4 mV at ff_85C_1v62_highrc (-40 dBm),
 configuration's own run, build/signoff/quad_headroom).
 
 2.6 Crossing runs with the drawn core
-------------------------------------
+-------------------------------------
 
 ``make crossings`` was run again with lna_core extracted and the fixes
 of 2.5 and 2.7 in (runs crossing_chain_<corner> and
@@ -560,8 +568,10 @@ runs now go on for 1 ns past their last window.
 4.5 Size of the model fault
 ---------------------------
 
-The model fault was first sized for a bleed of 35 % of the gm current,
-where a doubled bleed still left the P1dB near -24.6 dBm at ff_n40C_1v98.
+The review's arithmetic sized the model fault for a bleed of 35 % of the
+gm current, where a doubled bleed would leave the P1dB near -24.6 dBm at
+ff_n40C_1v98 and a ratio 2.5 times too large would leave the quad about
+0.1 mA.
 The bleed is now 0.41 mA of 0.82 mA a side (operating point of the mixer
 with its bias, tt_27C_1v80, schematic). A bleed replica drawn at half a
 finger doubles the bleed: the operating point then gives 0.74 mA of bleed
@@ -569,6 +579,78 @@ and about 0.10 mA of quad current a side, and a ratio 2.5 times too large
 would leave none, so that the mixer would not convert at all and the
 bench could not fit a limit. The fault is therefore the half-finger
 replica. On the schematic core at ff_n40C_1v98 it moves the model's P1dB
-to -26.8 dBm, under the specification's -25 dBm, with the transistor
-chain dropping 0.96 dB at that level (run fault_model, in a patched copy
-of the project).
+to -26.8 dBm (run fault_model); on the extracted core it gives -26.20 dBm
+at ff_n40C_1v98 and -25.04 dBm at tt_27C_1v80 (runs xfault_model_ff and
+xfault_model_tt), under the specification's -25 dBm at both, with the
+transistor chain dropping 0.82 dB at the model's P1dB at typical. Each run
+was made in a patched copy of the project.
+
+The P1dB falls far less than the quad current: a quarter of the current
+costs about 7 dB at typical, not the 12 dB of a quad that cuts off at its
+own bias, so the catch at typical is narrow. A replica of 1.15 um (quad
+about 0.05 mA a side) was tried on the schematic core: -29.7 dBm at
+tt_27C_1v80 but only -26.0 dBm at ss_n40C_1v62 (runs f115_tt and
+f115_ssn40), and its quad current falls steeply with the width, so the
+half finger, a slip of an easy kind, stays the planted fault.
+
+4.6 Model at the crossings
+--------------------------
+
+``make crossings`` now runs the model bench too, with the extracted core,
+at the five crossing corners of 2.6 (runs crossing_model_<corner>, made
+from the working tree of commit 5912b87 on 2026-12-22). The runs at
+ss_85C_1v62_highrc, ff_n40C_1v98_lowrc and ff_85C_1v62_highrc started
+before the transistor check at the model's P1dB was cut to one level, so
+their check drop is taken against a reference level in the same run; the
+other two take it against the stepped run's reference, as the bench does
+now. Every crossing holds the model's rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Transistor gain (dB)
+     - Model gain (dB)
+     - Gain error (dB)
+     - Model P1dB (dBm)
+     - Transistor drop at it (dB)
+   * - ss_85C_1v62_highrc
+     - 1
+     - 21.31
+     - 21.40
+     - 0.090
+     - -18.75
+     - 1.085
+   * - ss_n40C_1v62_lowrc
+     - 5
+     - 22.10
+     - 22.11
+     - 0.014
+     - -17.77
+     - 0.961
+   * - ff_n40C_1v98_lowrc
+     - 5
+     - 24.40
+     - 24.46
+     - 0.054
+     - -19.66
+     - 0.971
+   * - ff_85C_1v62_lowrc
+     - 5
+     - 20.52
+     - 20.55
+     - 0.032
+     - -16.15
+     - 0.978
+   * - ff_85C_1v62_highrc
+     - 1
+     - 21.59
+     - 21.71
+     - 0.118
+     - -18.24
+     - 1.055
+
+The least P1dB is -19.66 dBm, against the specification's -25 dBm and the
+design target of -22 dBm; the largest gain error is 0.118 dB, against the
+design target of 0.5 dB.

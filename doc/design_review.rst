@@ -85,10 +85,12 @@ First review
        corners: ss and ff at 85 C, 1.62 V with high passives, ss at
        -40 C and ff at -40 C, 1.98 V with low passives, ff at 85 C,
        1.62 V with low passives): gain at least 20.20 dB and NF at most
-       3.31 dB, but the quad is near triode at 85 C with high passives
-       (-14.8 mV at ss), open (pending, crossing_quad_headroom). The
-       model's crossing run waits for the model (pending,
-       crossing_runs).
+       3.31 dB on the schematic first cut, where the quad was near triode
+       at 85 C with high passives (-14.8 mV at ss), since mended (finding
+       15; design notes 2.6 for the runs on the extracted core). The
+       model bench at the same five corners, with the extracted core:
+       gain error at most 0.118 dB and P1dB at least -19.66 dBm
+       (design notes 4.6).
    * - 6
      - Fixed bias voltages leave the gm drain and M1 near triode at
        ss_n40C_1v62.
@@ -290,3 +292,74 @@ the schematic (``--schematic``), in build/signoff/; "CI" is the whole
        about 0.06 ohm by hand for the straps, 0.14 ohm for the bank
        branches. Magic's extraction serves; its cost is simulation time
        (design notes 1.13).
+
+Review of the remaining plan
+============================
+
+The same review read the plan for the model, the trim bench and the model
+fault (Design review, findings 20 to 22). Runs named ``dev_*`` and
+``x_*`` are ``signoff sim`` runs of the schematic and of the extracted core
+(design notes, section 4); "CI" is the whole ``signoff run`` in .ci/run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 22 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 20
+     - A P1dB fitted to drops of 0.1 to 0.2 dB moves by several dB, and a
+       tanh is softer than a quad that cuts off.
+     - serious
+     - The transistor chain is stepped until its gain has dropped 1.5 dB,
+       around a P1dB estimated from the mixer alone; the fit uses drops of
+       0.3 dB or more, and fits the knee of the mixer's limit as well as
+       its level (design notes 4.1, 4.2). The transistor chain is run
+       again at the model's P1dB; a goal holds its drop between 0.5 and
+       1.5 dB.
+     - model bench at every locked corner (CI), with the stretch row
+       p1db_check and its goal; tests of the fits in
+       tests/test_model_fit.py (known RLC, known limit and knee, drops
+       under 0.3 dB ignored, too shallow a drop, garbled input).
+     - Met on the extracted core (CI, commit 5912b87): the stepped run
+       reached drops of 1.62 to 1.80 dB at every corner in one run of
+       three levels, the fitted mixer knee is 1.4 to 1.6, the model's
+       P1dB is at least -18.39 dBm (ss_n40C_1v62), and the transistor
+       chain drops 0.964 to 1.031 dB at the model's P1dB. The five
+       crossing corners give 0.961 to 1.085 dB (design notes 4.6).
+   * - 21
+     - Gain agreement can't see a circuit slip, and a doubled bleed
+       leaves the P1dB near -24.6 dBm.
+     - serious
+     - The model fault is caught by input_p1db. It is sized by the
+       operating point of the present bias: the bleed replica drawn at
+       half a finger doubles the bleed and leaves the quad about 0.1 mA
+       a side; a ratio 2.5 times too large would leave the mixer dead
+       (design notes 4.5).
+     - The [[fault]] bleed_replica (tests/faults/bleed_replica.patch),
+       which reruns the model bench at every corner (CI).
+     - Met (CI, commit 5912b87): the faults check passed, as the
+       faulted model's P1dB fell to -25.04 dBm at tt_27C_1v80 and
+       -26.20 dBm at ff_n40C_1v98, under -25 dBm, and to -23.61 and
+       -23.32 dBm at the two slow corners. The catch at typical is
+       narrow, since a quarter of the quad current costs only about
+       7 dB of P1dB (design notes 4.5).
+   * - 22
+     - A stepped transient in both the trim and the model bench takes
+       hours of CPU.
+     - minor
+     - The trim bench runs the model's small-signal part alone. The
+       model bench steps the transistor chain once, at three levels
+       planned from the mixer alone, and runs one more level at the
+       model's P1dB; the long bench has its minutes set.
+     - CI wall time.
+     - Measured (CI, commit 5912b87, 8 cores): the spec check took 82
+       minutes and the faults check 32, most of it the model bench's
+       transient of the extracted chain, which also shared the cores with
+       design runs for its first 75 minutes. The whole .ci/run took 119
+       minutes, over the 30-minute aim; the long runs are the extracted
+       core's transients (design notes 1.13).

@@ -1,0 +1,264 @@
+======================================
+keitrimreceiver datasheet
+======================================
+
+1 Description
+=============
+
+keitrimreceiver is a 2.4 GHz receive front end for SKY130, built from
+1.8 V devices, for a battery-powered sensor node. A differential cascode
+LNA with source-degeneration coils and a MIM gate-source capacitor drives
+an LC tank, whose 3-bit binary switched MIM bank is trimmed once per part.
+The tank drives a double-balanced Gilbert mixer, whose PMOS bleed sources
+take part of the transconductor current so that the switching quad carries
+less current and adds less flicker noise, into an RC load. A CML buffer
+drives the quad from the LO, and mirrors fed from one 20 uA reference bias
+every block. The macro gives at least 18 dB of conversion voltage gain
+from the antenna balun to differential baseband, from 1.62 to 1.98 V and
+from -40 to 85 C.
+
+The block diagram shows the signal path and the bias lines.
+
+.. code-block:: text
+
+                 +---------------------------- lna ----------------------------+
+    rf_p, rf_n ->| lna_input --> Lg --> lna_core (M1, M2, Cex, tank + bank) --> |--> mixer --> bb_p, bb_n
+                 |               Ls (sources)      Ld (tank coils)   code2..0 |      ^
+                 +-------------------------------------------------------------+      |
+    lo_p, lo_n ------------------------------------------------> lo_buffer ----------+
+    iref --------> bias --> lna_vg, lna_vcas, mix_vg, mix_vbleed, lo_vtail, lo_vcm
+
+The LNA core is a drawn hard macro (section 8). The coils are outside it,
+as lumped models with a Q of 10, and the other blocks are schematics.
+
+2 Ports
+=======
+
+The macro has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, one domain
+   * - rf_p, rf_n
+     - input
+     - RF from the balun, 100 ohm differential, AC-coupled inside
+   * - lo_p, lo_n
+     - input
+     - LO, 50 ohm per side, AC-coupled inside
+   * - bb_p, bb_n
+     - output
+     - baseband, for a load of 1 pF per side and 20 kohm differential
+   * - iref
+     - input
+     - 20 uA into the macro
+   * - code2, code1, code0
+     - input
+     - tank code = 4 code2 + 2 code1 + code0, static CMOS levels from the
+       trim register; code 0 sets the highest tank centre
+
+3 Operating conditions
+======================
+
+Every figure of section 4 holds over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Process
+     - tt, ss and ff transistors; resistors and MIM capacitors at their
+       typical, low and high corners, paired as in section 4
+   * - Reference current
+     - 20 uA into iref
+   * - RF source
+     - 100 ohm differential, 2.400 to 2.4835 GHz
+   * - LO drive
+     - complementary trapezoids of 0.8 V peak-to-peak EMF per side
+       through 50 ohm, 40 ps edges, 2.432 GHz for a 2.452 GHz tone
+   * - Baseband load
+     - 1 pF per side and 20 kohm differential
+
+4 Electrical characteristics
+============================
+
+The specification's rows are judged at four corners: typical
+(tt_27C_1v80); slow transistors at 85 C and 1.62 V with low resistors and
+capacitors, for the least gain and the most noise (ss_85C_1v62); slow at
+-40 C and 1.62 V with high passives, for the least headroom
+(ss_n40C_1v62); fast at -40 C and 1.98 V with high passives, for the most
+gain (ff_n40C_1v98). The table gives each
+row's worst figure at each corner, from the whole sign-off run of commit
+5912b87 on a clean clone by .ci/run on 2026-12-22, whose run folders are
+build/signoff/keitrimreceiver/spec/BENCH/CORNER. In every transistor
+figure the LNA core is simulated from its extraction with resistance and
+capacitance, and the other blocks from their schematics with estimated
+wire loads. A model figure comes from the Verilog-A model of section 7,
+characterised at that corner from the same transistors.
+
+.. include:: characteristics.rst
+
+The lna_flatness figure is the worst of four supply and temperature
+points at each corner, with the code frozen at 27 C and 1.8 V. The
+output_offset figure is the mean less and plus three sigma of 30
+fixed-seed mismatch samples at typical. The stretch rows are estimates
+from .ac transfers and .noise densities at 32 frozen LO phases, since
+ngspice has no periodic noise analysis, and gate nothing.
+
+The model's compression is checked once on the transistors at each
+corner. The transistor chain, run at the model's P1dB level, drops by the
+figures in the table below, from the same run, which a goal of the
+sign-off holds between 0.5 and 1.5 dB. The table also gives the mixer
+limit and knee fitted at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Transistor gain (dB)
+     - Model gain (dB)
+     - Model P1dB (dBm)
+     - Transistor drop at it (dB)
+     - Mixer limit (mV)
+     - Mixer knee
+   * - tt_27C_1v80
+     - 3
+     - 22.81
+     - 22.83
+     - -16.69
+     - 0.964
+     - 494
+     - 1.5
+   * - ss_85C_1v62
+     - 5
+     - 20.21
+     - 20.19
+     - -15.98
+     - 0.974
+     - 466
+     - 1.4
+   * - ss_n40C_1v62
+     - 1
+     - 23.31
+     - 23.39
+     - -18.39
+     - 1.031
+     - 396
+     - 1.6
+   * - ff_n40C_1v98
+     - 1
+     - 25.20
+     - 25.32
+     - -18.16
+     - 0.972
+     - 490
+     - 1.6
+
+5 Typical curves
+================
+
+Each plot is drawn by ``doc/plots.py`` from the run folders that it names
+in its caption.
+
+.. image:: tank_codes.png
+
+.. image:: s11_band.png
+
+.. image:: lna_band.png
+
+.. image:: compression.png
+
+.. image:: chain_baseband.png
+
+6 Trim procedure
+================
+
+The tank code is set once per part in production test, at 27 C and
+1.8 V. The tester applies a 2.442 GHz tone at -40 dBm available and the
+LO at 2.432 GHz, steps the eight codes, and reads the 10 MHz baseband
+amplitude at each. ``keitrim.trim.run(read)`` calls ``read(code)`` for
+codes 0 to 7, so the tester's own function sets the code pins and returns
+the amplitude, and it returns the code with the largest amplitude (the
+lower code on a tie). The test program writes that code to the part's
+one-time memory, from which the SoC's trim register loads it at every
+boot.
+
+The procedure raises ``TrimError`` on a missing, non-finite or
+non-positive reading, on a count other than eight, and on readings that
+span less than 0.5 dB, which point to a dead LO or an open input. A best
+code at either end of the range is returned with ``at_end`` set, since
+the tank centre may then lie beyond the bank. The same procedure runs
+from the command line on eight amplitudes:
+
+.. code-block:: text
+
+    python3 -m keitrim.trim A0 A1 A2 A3 A4 A5 A6 A7
+
+In sign-off the procedure reads the model's baseband amplitude at each
+code, and the extracted LNA's AC gain at 2.442 GHz at the same corner
+judges its choice (row trim_accuracy).
+
+7 Behavioural model
+===================
+
+``model/keitrimreceiver.va`` is a Verilog-A model of the whole macro,
+with the macro's ports, for system simulation. OpenVAF compiles it
+(``make model`` writes ``build/model/keitrimreceiver.osdi``), and it uses
+only continuous-time constructs. The input is 100 ohm differential. The
+LNA is a transconductance into a parallel RLC tank per side, whose
+capacitance follows the code, with a soft current limit. The mixer
+multiplies the tank voltage, through a soft limit, by a near-hard tanh of
+the LO, into an RC load per side, and adds the output offset.
+
+Its parameters are characterised at each corner by the model bench from
+block simulations of the transistors: the LNA's AC sweep at each code
+(tank centre, loaded Q and peak gain, fitted as a parallel RLC), M1's bias
+current, the mixer's conversion gain, output resistance and capacitance,
+common-mode level and offset, and the mixer's limit and knee fitted to a
+stepped-level transient of the transistor chain. The bench writes them
+for its corner to ``model_params.spice`` in its run folder
+(build/signoff/keitrimreceiver/spec/model/CORNER after a whole sign-off).
+
+The model leaves out what the system figures do not need. Its tank is one
+resonance fitted within 3 dB of each code's peak, so its gain far from
+the centre is approximate; its LO port is a 1 kohm differential resistor
+rather than the buffer's input; its supply current is the operating
+point's, held constant; and it makes no noise.
+
+A system designer loads the model in ngspice as follows, with the
+macro's port order.
+
+.. code-block:: text
+
+    * in .spiceinit
+    osdi build/model/keitrimreceiver.osdi
+
+    * in the deck
+
+    .include model_params.spice
+    .include spice/keitrimreceiver_model.spice
+    xrx vdd 0 rf_p rf_n lo_p lo_n bb_p bb_n iref code2 code1 code0 keitrimreceiver
+
+8 Layout
+========
+
+The LNA core is drawn in Magic by ``layout/lna_core.tcl`` with the kit's
+device generators. It passes KLayout's and Magic's DRC and netgen's LVS,
+and it is extracted with resistance and capacitance, because a fraction
+of an ohm in the tank loop costs dB of gain. It takes 14,269 um2. The
+picture is drawn from its GDS by ``doc/layout_png.py``.
+
+.. image:: lna_core_layout.png
