@@ -7,7 +7,8 @@ xbias iref lna_vg lna_vcas mix_vg mix_vbleed lo_vtail lo_vcm vdd 0 bias
 xlo   lo_p lo_n lo_buf_p lo_buf_n lo_vtail lo_vcm vdd 0 lo_buffer
 xmix  tank_p tank_n lo_buf_p lo_buf_n bb_p bb_n mix_vg mix_vbleed vdd 0 mixer
 
-* wire loads of the top level
+* wire loads of the top level; the same values as spice/keitrimreceiver.spice,
+* which holds them inside the macro's subcircuit
 cw_lo_p   lo_buf_p   0 30f
 cw_lo_n   lo_buf_n   0 30f
 cw_bb_p   bb_p       0 20f

@@ -64,6 +64,18 @@ def save(figure, name, runs):
     plt.close(figure)
 
 
+def finish(figure, axes, xlabel, ylabel, title, name, runs, legend=None):
+    """Labels, legend, grid and layout of one plot, then save it."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    if legend is not None:
+        axes.legend(**legend)
+    axes.grid(alpha=0.3)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    save(figure, name, runs)
+
+
 def tank_codes():
     run = run_name("tank", "tt_27C_1v80")
     figure, axes = plt.subplots(figsize=(6, 3.6))
@@ -71,13 +83,9 @@ def tank_codes():
         table = measure.read_table(run_file("tank", "tt_27C_1v80", f"tank_{code}"))
         axes.plot(table["freq"] / 1e9, table["ztank"], label=f"code {code}")
     axes.axvline(TRIM_TONE / 1e9, color="k", linestyle=":", linewidth=1)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("|Z| of the tank, per side (ohm)")
-    axes.set_title("LNA tank at the eight codes, tt_27C_1v80; dotted: 2.442 GHz trim tone", fontsize=9)
-    axes.legend(fontsize=6, ncol=2)
-    axes.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    save(figure, "tank_codes.png", [run])
+    finish(figure, axes, "frequency (GHz)", "|Z| of the tank, per side (ohm)",
+           "LNA tank at the eight codes, tt_27C_1v80; dotted: 2.442 GHz trim tone",
+           "tank_codes.png", [run], legend=dict(fontsize=6, ncol=2))
 
 
 def s11_band():
@@ -88,13 +96,9 @@ def s11_band():
         s11 = measure.s11_db(table["zin_re"] + 1j * table["zin_im"], 100.0)
         axes.plot(table["freq"] / 1e9, s11, label=corner)
     axes.axhline(-8, color="k", linestyle=":", linewidth=1)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("S11 against 100 ohm (dB)")
-    axes.set_title("Input match over the band at the trimmed code; dotted: -8 dB limit", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    save(figure, "s11_band.png", runs)
+    finish(figure, axes, "frequency (GHz)", "S11 against 100 ohm (dB)",
+           "Input match over the band at the trimmed code; dotted: -8 dB limit",
+           "s11_band.png", runs, legend=dict(fontsize=7))
 
 
 def lna_band():
@@ -105,13 +109,9 @@ def lna_band():
         table = measure.read_table(run_file("model", corner, f"lna_codes_{code}"))
         axes.plot(table["freq"] / 1e9, 20 * np.log10(table["gain"]), label=f"{corner}, code {code}")
     axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85")
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("tank over available input (dB)")
-    axes.set_title("LNA gain into the mixer at the trimmed code; shaded: the band", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    save(figure, "lna_band.png", runs)
+    finish(figure, axes, "frequency (GHz)", "tank over available input (dB)",
+           "LNA gain into the mixer at the trimmed code; shaded: the band",
+           "lna_band.png", runs, legend=dict(fontsize=7))
 
 
 def compression():
@@ -126,14 +126,9 @@ def compression():
                                      need=["gain_transistor_db", "p1db_dbm", "p1db_check_drop_db"])
         axes.plot(values["p1db_dbm"], values["gain_transistor_db"] - values["p1db_check_drop_db"], "o",
                   color=colour, markersize=5)
-    axes.set_xlabel("available input power (dBm)")
-    axes.set_ylabel("conversion gain (dB)")
-    axes.set_title("Gain against input level from the model; dots: the transistors at the model's P1dB",
-                   fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    save(figure, "compression.png", runs)
+    finish(figure, axes, "available input power (dBm)", "conversion gain (dB)",
+           "Gain against input level from the model; dots: the transistors at the model's P1dB",
+           "compression.png", runs, legend=dict(fontsize=7))
 
 
 def chain_baseband():
@@ -144,13 +139,10 @@ def chain_baseband():
     figure, axes = plt.subplots(figsize=(6, 3.6))
     axes.plot(time * 1e9, baseband * 1e3, linewidth=0.6)
     axes.axvline(20, color="k", linestyle=":", linewidth=1)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("bb_p - bb_n (mV)")
-    axes.set_title("Whole receiver, -40 dBm at 2.452 GHz, LO 2.432 GHz, tt_27C_1v80;\n"
-                   "dotted: start of the gain window", fontsize=9)
-    axes.grid(alpha=0.3)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    save(figure, "chain_baseband.png", [run])
+    finish(figure, axes, "time (ns)", "bb_p - bb_n (mV)",
+           "Whole receiver, -40 dBm at 2.452 GHz, LO 2.432 GHz, tt_27C_1v80;\n"
+           "dotted: start of the gain window",
+           "chain_baseband.png", [run])
 
 
 if __name__ == "__main__":
