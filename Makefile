@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all deps netlists model run sim figures plots crossings test signoff clean
 
-all: netlists model
+all: netlists layout extraction model
 
 # leaf cells
 netlists: $(NETLISTS)
@@ -35,17 +35,17 @@ deps:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.24" "pytest>=7"
 
 # whole receiver at typical: conversion gain and supply power
-run: deps netlists layout model
+run: deps netlists layout extraction model
 	signoff sim $(CONFIG) chain --corner tt_27C_1v80
 
 # one bench at one corner
-sim: deps netlists layout model
+sim: deps netlists layout extraction model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the README's figures: each bench at each corner, one run folder each
 CORNERS := tt_27C_1v80 ss_85C_1v62 ss_n40C_1v62 ff_n40C_1v98
 BENCHES := chain lna_noise lna_match lna_band tank rx_noise trim model
-figures: deps netlists layout model
+figures: deps netlists layout extraction model
 	@set -e; for b in $(BENCHES); do for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$b --corner $$c -j 1 --out build/signoff/readme_$${b}_$$c; done; done
 	signoff sim $(CONFIG) offset --corner tt_27C_1v80 -j 1 --out build/signoff/readme_offset_tt_27C_1v80
@@ -58,24 +58,32 @@ plots: deps
 
 # design runs outside CI: chain, lna_noise and the model at the passive pairings that the locked corners leave out
 CROSSINGS := ss_85C_1v62_highrc ss_n40C_1v62_lowrc ff_n40C_1v98_lowrc ff_85C_1v62_lowrc ff_85C_1v62_highrc
-crossings: deps netlists layout model
+crossings: deps netlists layout extraction model
 	@set -e; for b in chain lna_noise model; do for c in $(CROSSINGS); do \
 	  signoff sim design/crossings.toml $$b --corner $$c -j 1 --out build/signoff/crossing_$${b}_$$c; done; done
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout model
+signoff: netlists layout extraction model
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build spec
 
-# drawn lna_core, and its picture in doc/
-.PHONY: layout layout-png
+# drawn lna_core, its extraction for simulation, and its picture in doc/
+.PHONY: layout extraction layout-png
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/lna_core.gds
+
+# signoff's full extraction with resistance, then the project's: the vss and
+# vcas meshes merged by device kind and half (layout/reduce_extraction.py)
+extraction: build/layout/lna_core_pex.spice
+
+build/layout/lna_core_pex.spice: build/layout/lna_core.gds build/xschem/lna_core.spice layout/reduce_extraction.py
+	signoff extract signoff/lna_core.toml lna_core > build/layout/lna_core.extract.log 2>&1 || { cat build/layout/lna_core.extract.log; exit 1; }
+	$(PYTHON) layout/reduce_extraction.py build/extracted/lna_core.spice $@ > build/layout/lna_core_pex.log
 
 build/layout/lna_core.gds: layout/lna_core.tcl
 	@mkdir -p $(@D)

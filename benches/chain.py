@@ -86,6 +86,8 @@ def chain(corner):
         "power_mw": 1e3 * corner.vdd * current,
         "quad_min_ua": 1e6 * measure.least({name: q.min() for name, q in quad.items()})[1],
         "quad_headroom_pct": measure.least(headroom)[1],
+        # share of the window in which either quad pair carries under a quarter of its mean
+        "quad_dead_pct": measure.dead_pct(time, [quad[name] for name in sorted(quad)], START, STOP),
     }
     for group, devices in margins.items():
         figures[f"{group}_sat_mv"] = 1e3 * measure.least({n: v.min() for n, v in devices.items()})[1]

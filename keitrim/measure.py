@@ -297,6 +297,38 @@ def headroom_pct(t, x, freq, start, stop) -> float:
     return float(100.0 * (dc / peak - 1.0))
 
 
+def dead_pct(t, currents, start, stop, fraction=0.25) -> float:
+    """Share of [start, stop], in percent, in which any of the currents lies under fraction of its own
+    mean over the window; each is taken as linear between its samples."""
+    currents = list(currents)
+    if not currents:
+        raise MeasureError("dead time: no current given")
+    fraction = _number("fraction", fraction)
+    if not 0.0 < fraction < 1.0:
+        raise MeasureError(f"fraction {fraction} is not between 0 and 1")
+    grid = None
+    prefix = suffix = None
+    for x in currents:
+        times, values = _window(t, x, start, stop)
+        level = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (times[-1] - times[0])
+        if level <= 0.0:
+            raise MeasureError(f"dead time: mean current {level} is not positive")
+        if grid is None:
+            grid = times
+            prefix, suffix = np.zeros(len(times) - 1), np.ones(len(times) - 1)
+
+        # each segment's share under the threshold is a prefix, a suffix, all or none of it
+        first, last = values[:-1] - fraction * level, values[1:] - fraction * level
+        with np.errstate(divide="ignore", invalid="ignore"):
+            cross = np.where(first != last, first / (first - last), 0.0)
+        cross = np.clip(cross, 0.0, 1.0)
+        below_first, below_last = first < 0, last < 0
+        prefix = np.maximum(prefix, np.where(below_first & below_last, 1.0, np.where(below_first, cross, 0.0)))
+        suffix = np.minimum(suffix, np.where(below_last & ~below_first, cross, 1.0))
+    share = np.minimum(1.0, prefix + 1.0 - suffix)
+    return float(100.0 * np.sum(share * np.diff(grid)) / (grid[-1] - grid[0]))
+
+
 # ----------------------------------------------------------------------------
 # RF figures
 # ----------------------------------------------------------------------------

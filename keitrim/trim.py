@@ -83,11 +83,22 @@ def run(read: Callable[[int], float]) -> TrimResult:
 # ----------------------------------------------------------------------------
 
 USAGE = f"usage: python3 -m keitrim.trim A0 A1 ... A{CODES - 1}"
+HELP = f"""{USAGE}
+
+Picks the tank code from {CODES} baseband amplitudes read with a {TONE_HZ / 1e9:g} GHz tone,
+one per code from code 0 (highest tank centre) up. Prints the code and whether
+it lies at either end of the range. Exits 2 on readings that no code can be
+picked from: a missing, non-numeric, non-finite or non-positive reading, a
+count other than {CODES}, or a spread under {MIN_SPREAD_DB} dB (dead LO or open input).
+"""
 
 
 def main(arguments: Sequence[str] | None = None) -> int:
     if arguments is None:
         arguments = sys.argv[1:]
+    if any(text in ("-h", "--help") for text in arguments):
+        print(HELP, end="")
+        return 0
 
     readings = []
     for code, text in enumerate(arguments):

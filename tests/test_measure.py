@@ -12,6 +12,7 @@ from keitrim.measure import (
     MeasureError,
     amplitude,
     centre,
+    dead_pct,
     flatness_db,
     gain_db,
     least,
@@ -632,3 +633,60 @@ def test_headroom_rejects_a_dead_current(time_grid):
         headroom_pct(time_grid, np.zeros_like(time_grid), RF, QSTART, QSTOP)
     with pytest.raises(MeasureError):
         headroom_pct(time_grid, np.full_like(time_grid, 1e-3), RF, QSTART, QSTOP)
+
+
+# ----------------------------------------------------------------------------
+# Quad dead time
+# ----------------------------------------------------------------------------
+
+DEAD_T = np.linspace(0.0, 10e-9, 20001)
+DEAD_A = 1e-3 * (1 + np.sin(2 * np.pi * 1e9 * DEAD_T))
+DEAD_B = 1e-3 * (1 - np.sin(2 * np.pi * 1e9 * DEAD_T))
+SINE_UNDER_QUARTER = 100 * (np.pi - 2 * np.arcsin(0.75)) / (2 * np.pi)      # 23.005 %
+
+
+def test_dead_pct_of_a_sine():
+    assert dead_pct(DEAD_T, [DEAD_A], 0, 10e-9) == pytest.approx(SINE_UNDER_QUARTER, abs=1e-3)
+    assert dead_pct(DEAD_T, [DEAD_A], 0, 10e-9, fraction=0.5) == pytest.approx(100 / 3, abs=1e-3)
+
+
+def test_dead_pct_is_the_union_in_either_order():
+    both = dead_pct(DEAD_T, [DEAD_A, DEAD_B], 0, 10e-9)
+    assert both == pytest.approx(2 * SINE_UNDER_QUARTER, abs=1e-3)
+    assert dead_pct(DEAD_T, [DEAD_B, DEAD_A], 0, 10e-9) == pytest.approx(both, abs=1e-9)
+    # the same dips twice count once
+    assert dead_pct(DEAD_T, [DEAD_A, DEAD_A], 0, 10e-9) == pytest.approx(SINE_UNDER_QUARTER, abs=1e-3)
+
+
+def test_dead_pct_one_pair_dipping_in_either_order():
+    steady = np.full_like(DEAD_T, 1e-3)
+    assert dead_pct(DEAD_T, [steady], 0, 10e-9) == 0.0
+    assert dead_pct(DEAD_T, [steady, DEAD_A], 0, 10e-9) == pytest.approx(SINE_UNDER_QUARTER, abs=1e-3)
+    assert dead_pct(DEAD_T, [DEAD_A, steady], 0, 10e-9) == pytest.approx(SINE_UNDER_QUARTER, abs=1e-3)
+
+
+def test_dead_pct_falling_and_rising_edges():
+    # falling: mean 0.375 over 4 ns, threshold 0.09375 crossed 0.90625 ns into the edge;
+    # rising from 1 ns: mean 0.625, threshold 0.15625 crossed 0.15625 ns into it
+    t = np.array([0.0, 1.0, 2.0, 4.0]) * 1e-9
+    assert dead_pct(t, [np.array([1.0, 1.0, 0.0, 0.0])], 0, 4e-9) == pytest.approx(100 * 2.09375 / 4)
+    rising = np.array([0.0, 0.0, 1.0, 1.0])
+    t_rising = np.array([0.0, 2.0, 3.0, 4.0]) * 1e-9
+    assert dead_pct(t_rising, [rising], 0, 4e-9) == pytest.approx(100 * 2.09375 / 4)
+    assert dead_pct(t, [np.array([0.0, 0.0, 1.0, 1.0])], 0, 4e-9) == pytest.approx(100 * 1.15625 / 4)
+
+
+@pytest.mark.parametrize("currents, says", [
+    ([], "no current"),
+    ([-DEAD_A], "not positive"),
+    ([np.where(DEAD_T > 5e-9, np.nan, DEAD_A)], "finite|nan|NaN"),
+    ([DEAD_A[:-5]], "points"),
+])
+def test_dead_pct_bad_input_fails(currents, says):
+    with pytest.raises(MeasureError, match=says):
+        dead_pct(DEAD_T, currents, 0, 10e-9)
+
+
+def test_dead_pct_window_outside_fails():
+    with pytest.raises(MeasureError, match="outside"):
+        dead_pct(DEAD_T, [DEAD_A], 0, 20e-9)

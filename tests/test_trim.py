@@ -186,17 +186,32 @@ def test_command_line_rejects_bad_input(capsys, arguments, message):
     assert re.search(message, captured.err)
 
 
+def trim_command(*arguments):
+    return subprocess.run([sys.executable, "-m", "keitrim.trim", *arguments],
+                          cwd=ROOT, capture_output=True, text=True, check=False)
+
+
 def test_module_runs_as_script():
-    process = subprocess.run(
-        [sys.executable, "-m", "keitrim.trim", "0.2", "0.3", "0.5", "0.4", "0.3", "0.2", "0.2", "0.1"],
-        cwd=ROOT, capture_output=True, text=True, check=False,
-    )
+    process = trim_command("0.2", "0.3", "0.5", "0.4", "0.3", "0.2", "0.2", "0.1")
     assert process.returncode == 0
     assert process.stdout == "code = 2\nat_end = 0\n"
 
-    process = subprocess.run(
-        [sys.executable, "-m", "keitrim.trim", "1", "1", "1"],
-        cwd=ROOT, capture_output=True, text=True, check=False,
-    )
+    process = trim_command("1", "1", "1")
     assert process.returncode == 2
     assert "got 3" in process.stderr
+
+
+@pytest.mark.parametrize("flag", ["--help", "-h"])
+def test_help_on_stdout_with_exit_zero(flag):
+    process = trim_command(flag)
+    assert process.returncode == 0
+    assert process.stdout.startswith("usage: python3 -m keitrim.trim A0 A1 ... A7\n")
+    assert "dead LO" in process.stdout
+    assert process.stderr == ""
+
+
+def test_error_text_on_stderr_only():
+    process = trim_command("1", "2", "x", "4", "5", "6", "7", "8")
+    assert process.returncode == 2
+    assert process.stdout == ""
+    assert process.stderr.startswith("trim: code 2: reading 'x' is not a number\n")
