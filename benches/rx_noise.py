@@ -219,11 +219,9 @@ def rx_noise_bench(corner):
     states = lo_states(corner, chosen.code)
     # Transfers and noise in two runs: the operating point at each phase is found by stepping,
     # which KLU solves about five times faster on the extracted core, but KLU breaks .noise,
-    # so the noise run keeps the default sparse solver. With KLU, source stepping failed on
-    # the first operating point at ff_n40C_1v98, where dynamic gmin stepping (gminsteps=1)
-    # finds every one.
+    # so the noise run keeps the default sparse solver.
     text = common.deck(corner, "benches/rx_noise.sp", {"code": chosen.code})
-    for part, options in (("transfers", ".options klu gminsteps=1\n"), ("noise", "")):
+    for part, options in (("transfers", ".options klu\n"), ("noise", "")):
         deck = text.replace("\n.end\n", "\n" + options + control(states, part) + "\n.end\n")
         common.ngspice(corner, f"rx_noise_{part}", deck, minutes=40)
 

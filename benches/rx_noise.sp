@@ -6,11 +6,10 @@
 * the running LO, through chokes.
 .include fixture.sp
 
-* Every .ac and .noise solves its own operating point. With the default
-* solver at ff_n40C_1v98, gmin stepping fails on each of them before source
-* stepping succeeds, so the deck goes to source stepping at once (the
-* transfers run, with KLU, turns gmin stepping back on).
-.option gminsteps=0
+* Every .ac and .noise solves its own operating point. At ff_n40C_1v98 the
+* default gmin stepping fails on each of them, and source stepping alone
+* failed on the first one, so dynamic gmin stepping is used.
+.option gminsteps=1
 
 * RF drive, 1 V differential EMF, for the conversion gain
 vrf_p erf_p 0 dc 0 ac 0.5

@@ -50,7 +50,7 @@ let centres = vector(8)
 foreach step 0 1 2 3 4 5 6 7
   alterparam code = $step
   reset
-  ac lin 901 2.0g 2.9g
+  ac lin 181 2.0g 2.9g
   let ztank = mag(v(d_p) - v(d_n))
   let slope = deriv(ztank)
   meas ac centre when slope=0 fall=1

@@ -1,21 +1,26 @@
 # ============================================================================
 # reduce_extraction.py    the project's extraction of lna_core, for simulation
 # ============================================================================
-"""Reduce the resistor mesh of chosen nets in Magic's extraction of lna_core.
+"""Reduce Magic's extraction of lna_core to fewer fingers and a sparse resistor network.
 
-Usage: python3 layout/reduce_extraction.py FULL.spice OUT.spice [NET ...]
+Usage: python3 layout/reduce_extraction.py FULL.spice OUT.spice
 
 FULL.spice is the netlist that `signoff extract` writes with parasitics
-"rc": Magic's resistance network, already reduced to device terminals and
-capacitor nodes, so that the nets with many fingers (vss, vcas) become
-dense meshes. For each named net (default vss and vcas) the nodes that no
-device or capacitor touches are eliminated exactly, then the terminals are
-merged by the device that they serve: each kind of device in each half of
-the core (M1 and M2 of the p half, the bank switches, and so on) keeps at
-most eight nodes, each joining the terminals nearest to one another in
-resistance. The resistance between those nodes, and so the path between
-the two halves, is kept exactly. Devices, the other nets' resistors and
-every capacitor between nets are copied unchanged.
+"rc": one device a finger, and Magic's resistance network already reduced
+to device terminals and capacitor nodes, which leaves dense meshes on the
+nets that many fingers share (vss, vcas).
+
+Fingers that share a node (a column of M1 under M2, bank switch fingers on
+one bulk strip) form a column. Columns of one kind, with the same devices,
+sizes and nets, are joined into at most four groups, each of the columns
+nearest to one another in resistance, summed over their nets. In each
+group the terminals of one device's position are merged into one node, so
+that the fingers of a group become one device with m equal to their count.
+Each net's network is then reduced exactly to its terminals (the port,
+merged nodes, capacitor nodes) by eliminating its inner nodes, so that the
+resistance between every two groups, and between the two halves, is kept
+with its value. Capacitance between nets is kept; capacitance inside a
+merged node is dropped and its sum printed.
 """
 
 import collections
@@ -27,13 +32,11 @@ import sys
 
 import numpy
 
-NETS = ("vss", "vcas")
-# One node a half left the LNA gain 0.04 dB above signoff's full netlist at
-# ss_n40C_1v62 (the bulk mesh along each row is not equipotential); eight
-# nodes a kind of device leave 0.004 dB.
-PIECES = 8
-SUPPLIES = ("vss", "vdd")
-SMALLEST_SIEMENS = 1e-9          # a conductance below this between two merged nodes is left out
+# Four groups a kind of column leave the LNA gain within a few thousandths
+# of a dB of signoff's full netlist; each group more costs matrix fill-in.
+PIECES = 4
+SMALLEST_SIEMENS = 1e-9          # a conductance below this between two terminals is left out
+SWAPS = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class ExtractionError(ValueError):
@@ -131,7 +134,7 @@ def write(netlist, notes):
 
 
 # ----------------------------------------------------------------------------
-# Grouping
+# Devices and columns
 # ----------------------------------------------------------------------------
 
 def net_of(node):
@@ -139,36 +142,58 @@ def net_of(node):
     return node.split("__")[0]
 
 
-def kind(device, net):
-    """The kind of a device seen from one net: the half of the core that its signal nets lie in (p, n,
-    or both) and their names without the half, such as 'p:c,g,s' for a finger of M1 in the p half."""
-    signals = sorted({net_of(node) for node in device.nodes} - {net} - set(SUPPLIES))
-    halves = "".join(sorted({name[-1] for name in signals if re.search(r"_[pn]$", name)}))
-    bases = sorted({re.sub(r"_[pn]$", "", name) for name in signals})
-    return f"{halves}:{','.join(bases)}"
+def canonical(device):
+    """A transistor with its drain on the net whose name sorts first (source and drain are symmetric)."""
+    if "fet" in device.rest[0] and len(device.nodes) == 4 and net_of(device.nodes[0]) > net_of(device.nodes[2]):
+        device.nodes[0], device.nodes[2] = device.nodes[2], device.nodes[0]
+        swapped = []
+        for word in device.rest[1:]:
+            key, _, number = word.partition("=")
+            swapped.append(f"{SWAPS.get(key.lower(), key)}={number}")
+        device.rest = [device.rest[0]] + sorted(swapped)
+    else:
+        device.rest = [device.rest[0]] + sorted(device.rest[1:])
+    return device
 
 
-def groups(netlist, net):
-    """Each terminal node of the net that a device touches, with its group: nodes that share a device
-    kind, or a node, end in one group."""
-    parent = {}
+def signature(device):
+    """Model, nets in terminal order and sizes: devices of one signature on the same nodes are parallel."""
+    return (device.rest[0], tuple(net_of(node) for node in device.nodes), tuple(device.rest[1:]))
 
-    def find(item):
+
+class Sets:
+    """Disjoint sets of hashable items."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, item):
+        parent = self.parent
         while parent.setdefault(item, item) != item:
             parent[item] = parent[parent[item]]
             item = parent[item]
         return item
 
-    for device in netlist.devices:
-        label = kind(device, net)
+    def join(self, a, b):
+        self.parent[self.find(a)] = self.find(b)
+
+
+def columns(netlist):
+    """Devices joined by a shared node, as lists of device indices."""
+    sets = Sets()
+    find = sets.find
+    for index, device in enumerate(netlist.devices):
         for node in device.nodes:
-            if net_of(node) == net and node != net:
-                parent[find(node)] = find(label)
-    return {node: find(node) for node in parent if net_of(node) == net and not node.endswith(":") and ":" not in node}
+            if node not in netlist.ports:
+                sets.join(("node", node), ("device", index))
+    found = collections.defaultdict(list)
+    for index in range(len(netlist.devices)):
+        found[find(("device", index))].append(index)
+    return list(found.values())
 
 
 # ----------------------------------------------------------------------------
-# Reduction
+# Networks
 # ----------------------------------------------------------------------------
 
 def resistance_between(matrix, ground):
@@ -200,97 +225,168 @@ def nearest_clusters(distance, pieces):
     return clusters
 
 
-def reduce_net(netlist, net, pieces=PIECES):
-    """Reduce one net in place; return a line that says what was merged."""
-    mine = [r for r in netlist.resistors if net_of(r.nodes[0]) == net or net_of(r.nodes[1]) == net]
-    if not mine:
-        raise ExtractionError(f"net {net} carries no resistor")
-    for resistor in mine:
-        if net_of(resistor.nodes[0]) != net_of(resistor.nodes[1]):
-            raise ExtractionError(f"resistor {resistor.name} joins two nets")
-        if resistor.rest[0] <= 0:
-            raise ExtractionError(f"resistor {resistor.name} is {resistor.rest[0]} ohm")
-    nodes = sorted({node for r in mine for node in r.nodes})
-    index = {node: i for i, node in enumerate(nodes)}
+class Net:
+    """One net's resistor network, reduced exactly to its terminals."""
 
-    # conductance matrix of the net
-    size = len(nodes)
-    matrix = numpy.zeros((size, size))
-    for resistor in mine:
-        a, b = index[resistor.nodes[0]], index[resistor.nodes[1]]
-        g = 1 / resistor.rest[0]
-        matrix[a, a] += g
-        matrix[b, b] += g
-        matrix[a, b] -= g
-        matrix[b, a] -= g
+    def __init__(self, name, resistors, terminals, port=True):
+        self.name = name
+        self.resistors = resistors
+        for resistor in resistors:
+            if net_of(resistor.nodes[0]) != net_of(resistor.nodes[1]):
+                raise ExtractionError(f"resistor {resistor.name} joins two nets")
+            if resistor.rest[0] <= 0:
+                raise ExtractionError(f"resistor {resistor.name} is {resistor.rest[0]} ohm")
+        nodes = sorted({node for r in resistors for node in r.nodes})
+        if port and name not in nodes:
+            raise ExtractionError(f"net {name} has no resistor at its port")
+        # an inner net is reached from its own node, or any node
+        self.root = name if name in nodes else nodes[0]
+        outside = set(terminals) - set(nodes)
+        if outside:
+            raise ExtractionError(f"net {name}: {len(outside)} terminals lie off its resistor network, "
+                                  f"such as {min(outside)}")
+        index = {node: i for i, node in enumerate(nodes)}
+        matrix = numpy.zeros((len(nodes), len(nodes)))
+        for resistor in resistors:
+            a, b = index[resistor.nodes[0]], index[resistor.nodes[1]]
+            g = 1 / resistor.rest[0]
+            matrix[a, a] += g
+            matrix[b, b] += g
+            matrix[a, b] -= g
+            matrix[b, a] -= g
+        self.nodes = nodes
+        self.terminals = sorted(set(terminals) | {self.root})
+        keep = [index[node] for node in self.terminals]
+        drop = [index[node] for node in nodes if node not in set(self.terminals)]
+        reduced = matrix[numpy.ix_(keep, keep)]
+        if drop:
+            coupling = matrix[numpy.ix_(drop, keep)]
+            try:
+                reduced = reduced - coupling.T @ numpy.linalg.solve(matrix[numpy.ix_(drop, drop)], coupling)
+            except numpy.linalg.LinAlgError:
+                raise ExtractionError(f"net {name}: a piece of its network reaches no terminal") from None
+        self.matrix = reduced
+        self.position = {node: i for i, node in enumerate(self.terminals)}
+        self.distance = resistance_between(reduced, self.position[self.root])
 
-    # terminals: the port, nodes of devices and of capacitors
-    grouped = groups(netlist, net)
-    touched = {node for c in netlist.capacitors for node in c.nodes if net_of(node) == net}
-    terminals = [node for node in nodes if node == net or node in grouped or node in touched]
-    inner = [node for node in nodes if node not in set(terminals)]
-    if net not in index:
-        raise ExtractionError(f"net {net} has no resistor at its port")
-    outside = (set(grouped) | touched) - set(nodes)
-    if outside:
-        raise ExtractionError(f"net {net}: {len(outside)} terminals lie off its resistor network, such as {min(outside)}")
+    def merged(self, names):
+        """Resistors between the terminals once they are renamed; a name shared by terminals merges them."""
+        merged = sorted({names.get(node, node) for node in self.terminals})
+        where = {name: i for i, name in enumerate(merged)}
+        summing = numpy.zeros((len(merged), len(self.terminals)))
+        for column, node in enumerate(self.terminals):
+            summing[where[names.get(node, node)], column] = 1
+        clustered = summing @ self.matrix @ summing.T
+        resistors = []
+        for a in range(len(merged)):
+            for b in range(a + 1, len(merged)):
+                g = -clustered[a, b]
+                if g > SMALLEST_SIEMENS:
+                    resistors.append(Element(f"R{self.name}_{len(resistors)}", [merged[a], merged[b]], [1 / g]))
+                elif g < -SMALLEST_SIEMENS:
+                    raise ExtractionError(f"net {self.name}: negative conductance between {merged[a]} and {merged[b]}")
+        start = names.get(self.root, self.root)
+        reach, stack = {start}, [start]
+        links = collections.defaultdict(set)
+        for resistor in resistors:
+            links[resistor.nodes[0]].add(resistor.nodes[1])
+            links[resistor.nodes[1]].add(resistor.nodes[0])
+        while stack:
+            for other in links[stack.pop()] - reach:
+                reach.add(other)
+                stack.append(other)
+        if set(merged) - reach:
+            raise ExtractionError(f"net {self.name}: {sorted(set(merged) - reach)[:3]} no longer reach its port")
+        return resistors, len(merged)
 
-    # inner nodes eliminated exactly (Schur complement)
-    keep = [index[node] for node in terminals]
-    drop = [index[node] for node in inner]
-    reduced = matrix[numpy.ix_(keep, keep)]
-    if drop:
-        inner_matrix = matrix[numpy.ix_(drop, drop)]
-        coupling = matrix[numpy.ix_(drop, keep)]
-        try:
-            reduced = reduced - coupling.T @ numpy.linalg.solve(inner_matrix, coupling)
-        except numpy.linalg.LinAlgError:
-            raise ExtractionError(f"net {net}: a piece of its network reaches no terminal") from None
 
-    # terminals merged by group into at most `pieces` nodes each, the nearest first;
-    # the port and capacitor-only nodes stay themselves
-    names = {}
-    distance = resistance_between(reduced, terminals.index(net))
-    for label in sorted(set(grouped.values())):
-        members = [i for i, node in enumerate(terminals) if grouped.get(node) == label]
-        stem = f"{net}__{re.sub(r'[^a-z0-9]+', '_', label.lower()).strip('_') or 'own'}"
-        for piece, cluster in enumerate(nearest_clusters(distance[numpy.ix_(members, members)], pieces)):
+# ----------------------------------------------------------------------------
+# Reduction
+# ----------------------------------------------------------------------------
+
+def reduce(text, pieces=PIECES):
+    netlist = read(text)
+    for device in netlist.devices:
+        canonical(device)
+
+    # every net's network, reduced to its terminals
+    by_net = collections.defaultdict(list)
+    for resistor in netlist.resistors:
+        by_net[net_of(resistor.nodes[0])].append(resistor)
+    terminals = collections.defaultdict(set)
+    for element in netlist.devices + netlist.capacitors:
+        for node in element.nodes:
+            terminals[net_of(node)].add(node)
+    nets = {name: Net(name, resistors, terminals[name], name in netlist.ports) for name, resistors in by_net.items()}
+    for name, nodes in terminals.items():
+        if name not in nets and nodes - {name}:
+            raise ExtractionError(f"net {name} has pieces and no resistor")
+
+    # columns of one kind, joined into groups of the nearest
+    kinds = collections.defaultdict(list)
+    for column in columns(netlist):
+        kinds[tuple(sorted(signature(netlist.devices[i]) for i in column))].append(column)
+    sets = Sets()
+    find = sets.find
+
+    for number, (kind, members) in enumerate(sorted(kinds.items())):
+        first = [{net_of(n): n for i in sorted(column) for n in reversed(netlist.devices[i].nodes)}
+                 for column in members]
+        shared = sorted(set.intersection(*(set(f) for f in first)) & set(nets))
+        distance = numpy.zeros((len(members), len(members)))
+        for name in shared:
+            net = nets[name]
+            spots = [net.position[f[name]] for f in first]
+            part = net.distance[numpy.ix_(spots, spots)]
+            scale = numpy.median(part[part > 0]) if (part > 0).any() else 1.0
+            distance += part / scale
+        for group, cluster in enumerate(nearest_clusters(distance, pieces)):
             for member in cluster:
-                names[terminals[members[member]]] = stem if pieces == 1 else f"{stem}_{piece}"
-    for node in terminals:
-        names.setdefault(node, node)
-    merged = sorted(set(names.values()))
-    position = {name: i for i, name in enumerate(merged)}
-    summing = numpy.zeros((len(merged), len(terminals)))
-    for column, node in enumerate(terminals):
-        summing[position[names[node]], column] = 1
-    clustered = summing @ reduced @ summing.T
+                for index in members[member]:
+                    for slot, node in enumerate(netlist.devices[index].nodes):
+                        if node not in netlist.ports:
+                            label = (number, group, signature(netlist.devices[index]), slot)
+                            sets.join(("node", node), ("label", label))
+    names, counters = {}, collections.Counter()
+    for node in sorted(item[1] for item in sets.parent if item[0] == "node"):
+        root = find(("node", node))
+        if root not in names:
+            net = net_of(node)
+            names[root] = f"{net}__g{counters[net]}"
+            counters[net] += 1
+        names[node] = names[root]
+    names = {node: name for node, name in names.items() if isinstance(node, str)}
 
-    resistors = []
-    for a in range(len(merged)):
-        for b in range(a + 1, len(merged)):
-            g = -clustered[a, b]
-            if g > SMALLEST_SIEMENS:
-                resistors.append(Element(f"R{net}_{len(resistors)}", [merged[a], merged[b]], [1 / g]))
-            elif g < -SMALLEST_SIEMENS:
-                raise ExtractionError(f"net {net}: negative conductance {g} between {merged[a]} and {merged[b]}")
-
-    # every node of the net still reaches the port
-    reach, stack = {net}, [net]
-    links = collections.defaultdict(set)
-    for resistor in resistors:
-        links[resistor.nodes[0]].add(resistor.nodes[1])
-        links[resistor.nodes[1]].add(resistor.nodes[0])
-    while stack:
-        for other in links[stack.pop()] - reach:
-            reach.add(other)
-            stack.append(other)
-    if set(merged) - reach:
-        raise ExtractionError(f"net {net}: {sorted(set(merged) - reach)} no longer reach its port")
-
-    # rename terminals in devices and capacitors; a capacitor left inside one node is dropped
+    # parallel fingers become one device
+    merged, order = {}, []
     for device in netlist.devices:
         device.nodes = [names.get(node, node) for node in device.nodes]
+        key = (device.rest[0], tuple(device.nodes), tuple(device.rest[1:]))
+        if key in merged:
+            merged[key][1] += 1
+        else:
+            merged[key] = [device, 1]
+            order.append(key)
+    devices = []
+    for key in order:
+        device, count = merged[key]
+        if count > 1:
+            device.rest = device.rest + [f"m={count}"]
+        devices.append(device)
+    notes = [f"reduced by layout/reduce_extraction.py: {len(netlist.devices)} devices became {len(devices)}, "
+             f"columns of one kind joined into at most {pieces} groups"]
+    netlist.devices = devices
+
+    # each net's resistors between its renamed terminals
+    resistors = []
+    for name in sorted(nets):
+        found, count = nets[name].merged(names)
+        resistors += found
+        if count < len(nets[name].nodes) or len(found) != len(nets[name].resistors):
+            notes.append(f"{name}: {len(nets[name].resistors)} resistors among {len(nets[name].nodes)} nodes "
+                         f"became {len(found)} among {count}")
+    netlist.resistors = resistors
+
     kept, shorted = [], 0.0
     for capacitor in netlist.capacitors:
         capacitor.nodes = [names.get(node, node) for node in capacitor.nodes]
@@ -299,30 +395,17 @@ def reduce_net(netlist, net, pieces=PIECES):
         else:
             kept.append(capacitor)
     netlist.capacitors = kept
-    replaced = {id(r) for r in mine}
-    netlist.resistors = [r for r in netlist.resistors if id(r) not in replaced] + resistors
-    return (f"{net}: {len(mine)} resistors among {size} nodes became {len(resistors)} among {len(merged)} "
-            f"({', '.join(merged)}); {shorted * 1e15:.3f} fF inside merged nodes dropped")
-
-
-def reduce(text, nets=NETS, pieces=PIECES):
-    netlist = read(text)
-    notes = [f"reduced by layout/reduce_extraction.py: nets {', '.join(nets)} merged by device kind and half"
-             f" into at most {pieces} nodes each"]
-    for net in nets:
-        if net not in netlist.ports:
-            raise ExtractionError(f"{net} is not a port of {netlist.cell}")
-        notes.append(reduce_net(netlist, net, pieces))
+    notes.append(f"{shorted * 1e15:.3f} fF of capacitance inside merged nodes dropped")
     return write(netlist, notes), notes
 
 
 def main(arguments):
-    if len(arguments) < 2 or arguments[0] in ("-h", "--help"):
+    if len(arguments) != 2 or arguments[0] in ("-h", "--help"):
         print(__doc__.strip())
         return 0 if arguments[:1] in (["-h"], ["--help"]) else 2
     source, target = pathlib.Path(arguments[0]), pathlib.Path(arguments[1])
     try:
-        text, notes = reduce(source.read_text(), tuple(arguments[2:]) or NETS)
+        text, notes = reduce(source.read_text())
     except (OSError, ExtractionError) as error:
         print(f"reduce_extraction: {error}", file=sys.stderr)
         return 1
