@@ -25,11 +25,11 @@ SOURCES = {
     "trim.loss_db": "trim procedure on the model; extracted LNA AC",
     "model.gain_error_db": "model against transistors",
     "model.p1db_dbm": "model",
-    "offset.offset_mv": "transistors, extracted core, mismatch",
-    "rx_noise.nf_dsb_db": "transistors, extracted core (estimate)",
-    "rx_noise.flicker_corner_mhz": "transistors, extracted core (estimate)",
+    "offset.offset_mv": "transistors, project's extraction, mismatch",
+    "rx_noise.nf_dsb_db": "transistors, project's extraction (estimate)",
+    "rx_noise.flicker_corner_mhz": "transistors, project's extraction (estimate)",
 }
-SOURCE = "transistors, extracted core"
+SOURCE = "transistors, project's extraction"
 
 
 def limit_text(row):

@@ -101,11 +101,11 @@ capacitors, for the least gain and the most noise (ss_85C_1v62); slow at
 (ss_n40C_1v62); fast at -40 C and 1.98 V with high passives, for the most
 gain (ff_n40C_1v98). The table gives each
 row's worst figure at each corner, from the whole sign-off run of commit
-5912b87 on a clean clone by .ci/run on 2026-12-22, whose run folders are
+7926228 on a clean clone by .ci/run on 2026-12-23, whose run folders are
 build/signoff/keitrimreceiver/spec/BENCH/CORNER. In every transistor
-figure the LNA core is simulated from its extraction with resistance and
-capacitance, and the other blocks from their schematics with estimated
-wire loads. A model figure comes from the Verilog-A model of section 7,
+figure the LNA core is simulated from the project's extraction with
+resistance and capacitance (section 8), and the other blocks from their
+schematics with estimated wire loads. A model figure comes from the Verilog-A model of section 7,
 characterised at that corner from the same transistors.
 
 .. include:: characteristics.rst
@@ -136,33 +136,33 @@ limit and knee fitted at each corner.
      - Mixer knee
    * - tt_27C_1v80
      - 3
-     - 22.81
-     - 22.83
-     - -16.69
-     - 0.964
+     - 22.82
+     - 22.84
+     - -16.70
+     - 0.963
      - 494
      - 1.5
    * - ss_85C_1v62
      - 5
+     - 20.22
      - 20.21
-     - 20.19
-     - -15.98
+     - -15.99
      - 0.974
      - 466
      - 1.4
    * - ss_n40C_1v62
      - 1
-     - 23.31
-     - 23.39
-     - -18.39
+     - 23.32
+     - 23.40
+     - -18.40
      - 1.031
      - 396
      - 1.6
    * - ff_n40C_1v98
      - 1
-     - 25.20
-     - 25.32
-     - -18.16
+     - 25.21
+     - 25.33
+     - -18.17
      - 0.972
      - 490
      - 1.6
@@ -206,6 +206,9 @@ from the command line on eight amplitudes:
 .. code-block:: text
 
     python3 -m keitrim.trim A0 A1 A2 A3 A4 A5 A6 A7
+
+It prints the code and the end flag on stdout and exits 0, or prints the
+error on stderr and exits 2; ``--help`` prints its usage on stdout.
 
 In sign-off the procedure reads the model's baseband amplitude at each
 code, and the extracted LNA's AC gain at 2.442 GHz at the same corner
@@ -260,5 +263,15 @@ device generators. It passes KLayout's and Magic's DRC and netgen's LVS,
 and it is extracted with resistance and capacitance, because a fraction
 of an ohm in the tank loop costs dB of gain. It takes 14,269 um2. The
 picture is drawn from its GDS by ``doc/layout_png.py``.
+
+The macro's figures are simulated on the project's extraction
+(``make extraction``). It starts from Magic's extraction with
+resistance, which holds one device a finger. Neighbouring fingers of one
+kind are joined into one device, at most four a kind, and each net's
+resistor network is reduced exactly to the remaining terminals, which
+keeps the resistance between the two halves. It holds 86 devices and 1,949 resistors against
+312 and 11,267. Two rows of the core's own sign-off hold its LNA gain at
+2.442 GHz and its noise figure within 0.05 dB of the full extraction's
+at every corner.
 
 .. image:: lna_core_layout.png

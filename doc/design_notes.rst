@@ -209,6 +209,128 @@ faults check 32 minutes of wall time on 8 cores, of which the first 75
 minutes shared the cores with the model's crossing runs and single design
 runs.
 
+The project's extraction of 3.8 cut these costs by four to eight times.
+The time of each bench with it is in 1.14.
+
+1.14 CPU time of each bench
+---------------------------
+
+The table gives the CPU time of each bench at tt_27C_1v80, as the user
+time of ``signoff sim signoff/keitrimreceiver.toml BENCH --corner
+tt_27C_1v80 -j 1`` (GNU time), which includes signoff's own check of the
+project's netlist, a few seconds. The runs shared the 8 cores with other
+runs. The column "signoff's" is the full extraction with resistance (run
+t_chain_full, with the configuration of commit 8e8b99c); "vss, vcas" is
+the first reduction of 3.8, with eight nodes a kind (runs t9_chain_tt and
+t8_*) or, for the model, rx_noise, offset, trim and extraction benches,
+one node a kind (runs t_model_tt, t_rx_noise_tt, t_offset_tt, t_trim_tt
+and t_guard_tt); "project" is the netlist that
+the macro's configuration now simulates (runs p4_BENCH_tt, from the
+working tree of commit 7926228). The review's figures for signoff's
+extraction were 34 minutes a corner for the model bench, 3.1 minutes an
+offset sample and about 19 minutes a corner for rx_noise (Design review,
+finding 23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - signoff's (s)
+     - vss, vcas (s)
+     - project (s)
+   * - chain
+     - 569
+     - 146
+     - 70
+   * - lna_noise
+     -
+     - 8
+     - 7
+   * - lna_match
+     -
+     - 10
+     - 7
+   * - lna_band (four supply and temperature points)
+     -
+     - 25
+     - 16
+   * - tank
+     -
+     - 15
+     - 11
+   * - trim
+     -
+     - 23
+     - 29
+   * - model
+     -
+     - 442
+     - 338
+   * - rx_noise (32 phases)
+     -
+     - 193
+     - 127
+   * - offset (two samples)
+     -
+     - 82
+     - 47
+   * - extraction (signoff/lna_core.toml)
+     -
+     - 23
+     - 28
+   * - tank (signoff/lna_core.toml, signoff's extraction)
+     - 63
+     -
+     -
+
+rx_noise keeps the 32 LO phases of 1.12. The model bench keeps what it
+measures: its stepped transient of the transistor chain (a reference
+window and three levels, 20 ns of settling and 58 ns a level) took about
+three of its 5.6 minutes on the project's extraction, the run at the
+model's P1dB about one and the stepped run of the mixer alone, which plans
+the levels, 42 s. Nothing was cut from it. The extraction bench's time is
+mostly signoff's full netlist, which it runs as the reference.
+
+The whole CI run on a clean clone of commit 7926228 (8 cores,
+2026-12-23) took 15.3 minutes of wall time and 81.0 CPU-minutes, as
+.ci/run printed them: build 0.3, tests 0.6, the macro's configuration
+71.5 (12.3 minutes of wall time: spec 6.6, faults 5.7), lna_core.toml 7.7
+(1.9 minutes) and quad_headroom.toml 0.9 (0.3 minutes). From the run
+folders' times, the spec check spent about 22 minutes in the model bench
+at four corners, 11 in the 30 offset samples (about 22 s each), 7 in
+rx_noise, 5.4 in the chain and under 4 in the other benches; the model
+fault reran the model bench at every corner, about 22 minutes more. On 2
+cores that CPU time is about 41 minutes.
+
+The first whole CI run with the first reduction of 3.8 (commit 9159c97,
+8 cores) took 30.6 minutes of wall time and 162.1 CPU-minutes: the
+macro's configuration 143.4, lna_core.toml 17.1 (of which 14 minutes
+were the core's tank bench, 1.16) and quad_headroom.toml 0.7.
+
+1.15 rx_noise operating point on the project's extraction
+---------------------------------------------------------
+
+In that run rx_noise failed at ff_n40C_1v98: in the noise deck, source
+stepping failed on the first operating point and ngspice fell back to a
+transient operating point, which the bench refuses, so the two stretch
+rows were not measured there. The deck had gone to source stepping at
+once (1.12) because gmin stepping failed at that corner. Fix: both decks
+use dynamic gmin stepping (``gminsteps=1``), which the transfers deck
+already used with KLU. By hand the noise deck of that run then solved all
+64 operating points by dynamic gmin stepping in 93 s, and the bench gave
+4.01 dB at ff_n40C_1v98 (run t_rx_noise_ff), against 4.02 dB on signoff's
+extraction in the README of commit 5912b87.
+
+1.16 Frequency steps of the core's tank bench
+---------------------------------------------
+
+The tank bench of signoff/lna_core.toml runs signoff's full extraction,
+the reference, at eight codes, and took 208 s a corner with 901 points
+from 2.0 to 2.9 GHz (1 MHz steps). The centre is the zero of the slope of
+the tank impedance, interpolated between points, so 181 points (5 MHz
+steps) give the same figure: the least step at tt_27C_1v80 moved from
+51.245 to 51.242 MHz, in 63 s (run p4_coretank_tt).
+
 2 Circuit
 =========
 
@@ -393,6 +515,25 @@ tt_27C_1v80 the input's least real part is 106.5 ohm, near 2.1 GHz at
 code 7, and the tank's is 0.059 ohm at 20 GHz, where the tank
 capacitance shorts it (run s_match_tt).
 
+2.9 Quad pairs dead at every LO edge
+------------------------------------
+
+The chain prints ``quad_dead_pct``: the share of the window (20 to
+120 ns) in which either quad pair, the two quad devices on one gm drain,
+carries under a quarter of its own mean current (``measure.dead_pct``,
+each current taken as linear between samples). It is 9.94 % at
+tt_27C_1v80, 8.05 % at ss_85C_1v62, 13.39 % at ss_n40C_1v62 and 11.69 %
+at ff_n40C_1v98 (CI run of commit 7926228), with a dip at every LO
+transition. Cause,
+by analysis (Design review, finding 29): the quads' common source, which
+also carries the gm drain and the bleed drain, holds about 0.2 pF, and the
+pair's 0.45 mA slews it at about 2 V/ns, so it needs more than 100 ps to
+follow the crossing that the 0.3 to 0.4 V quad-gate swing asks of it,
+while the LO edge lasts about 50 ps. The gain rows are met with it. It is
+not mended here: a slower or smaller quad-gate drive would change the LO
+buffer, whose current the quadrature path's divider will take, so the LO
+chain of that path is sized against this figure.
+
 3 Layout
 ========
 
@@ -504,6 +645,61 @@ another current than the macro's. They are now the operating point of the
 bias block at tt_27C_1v80 with M1 at 2.5 mA (0.774 V and 1.534 V, an
 ``op`` of the macro by hand). The whole CI run of the README predates this
 change; ``signoff run signoff/lna_core.toml`` was run again after it.
+
+3.8 The project's extraction
+----------------------------
+
+signoff's extraction with resistance (``signoff extract``, parasitics
+"rc") holds one device a finger, 312 in all, and 11,267 resistors: every
+net is split and then reduced to its device terminals and capacitor
+nodes, which leaves a dense mesh on each net that many fingers share
+(7,677 resistors among 278 nodes on vss, 1,023 among 203 on vcas). The
+chain took 569 s of CPU on it at tt_27C_1v80 (run t_chain_full).
+
+``make extraction`` runs ``signoff extract`` and then
+``layout/reduce_extraction.py``, which writes build/layout/lna_core_pex.spice,
+the netlist that signoff/keitrimreceiver.toml simulates (``extracted`` on
+the cell) and that signoff checks against the schematic. Fingers that share
+a node form a column (an M1 finger with the M2 finger above it, on one
+bulk node; bank switch fingers on one bulk strip). Columns of one kind,
+with the same devices, sizes and nets, are joined into at most four
+groups, each of the columns nearest to one another in effective
+resistance summed over their nets. In each group the terminals of each
+device position are merged, so that its fingers become one device with m
+equal to their count. Each net's network is then reduced exactly to its
+terminals (the port, the merged nodes and the capacitor nodes) by
+eliminating its inner nodes, so the resistance between any two groups,
+and the path between the two halves on vss and vcas, stay with their
+values. No capacitance between nets is lost. The result holds 86 devices
+and 1,949 resistors (776 on vss, 64 on vcas); the script prints what it
+merged on every net.
+
+Three versions were tried, each against signoff's full extraction by the
+extraction bench of signoff/lna_core.toml (LNA gain at 2.442 GHz at every
+code, noise figure at the trimmed code).
+
+- vss and vcas alone merged, one node for each kind of device in each
+  half: the gain came out 0.027 to 0.040 dB high (runs t_guard_CORNER),
+  too close to the row's 0.05 dB. Cause: the bulk mesh along a row of 30
+  fingers is not at one potential, and one node hides its resistance. Hand
+  AC runs at ss_n40C_1v62 put the whole difference on vss; vcas merged the
+  same way moved the gain by under 0.001 dB.
+- vss and vcas merged into eight nodes a kind: within 0.004 dB for gain
+  and 0.0015 dB for noise figure (runs t8_guard_CORNER), but the chain
+  still took 146 s, and CI 162.1 CPU-minutes (1.14).
+- Fingers merged as above, with four groups a kind: within 0.0032 dB for
+  gain and 0.0013 dB for noise figure (runs p4_guard_CORNER), and the
+  chain takes 70 s (run p4_chain_tt). Hand AC runs at ss_n40C_1v62 gave
+  0.006, 0.003 and 0.002 dB at the worst code with two, four and eight
+  groups, and a 10 ns piece of the chain took 3.0, 5.8 and 9.5 s, most of
+  it in factoring the denser reduced networks.
+
+The copies in one merged device share one mismatch draw (m multiplies one
+instance). This does not touch the baseband offset, which the mixer sets
+behind the AC coupling, but a mismatch study of the LNA itself would need
+signoff's extraction or the schematic. The fixed-seed offset samples draw
+differently on a netlist with fewer devices, so the offset figure moved
+from the README of commit 5912b87 although the mixer did not change.
 
 4 Model
 =======

@@ -363,3 +363,77 @@ fault (Design review, findings 20 to 22). Runs named ``dev_*`` and
        design runs for its first 75 minutes. The whole .ci/run took 119
        minutes, over the 30-minute aim; the long runs are the extracted
        core's transients (design notes 1.13).
+
+Review of the design as built and of the quadrature plan
+========================================================
+
+The review of the landed design (Design review, findings 23 to 29) found
+the CI time and the quad's dead time below; findings 24 and 26 to 28 belong
+to the quadrature path, which is not built yet and stands in
+``signoff/pending``. Runs named ``p4_*`` are ``signoff sim`` runs on the
+project's extraction (design notes, 1.14 and 3.8); "CI" is the whole
+``.ci/run`` on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 22 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 23
+     - CI took 119 minutes against CI's limit of 120 and the aim of 30;
+       signoff's extraction of lna_core holds 11,267 resistors, 7,677 of
+       them a dense vss mesh.
+     - serious
+     - The macro's configuration simulates the project's extraction
+       (``make extraction``, ``layout/reduce_extraction.py``): fingers
+       of one kind joined into four groups a kind, each net reduced
+       exactly to its terminals, 86 devices and 1,949 resistors. rx_noise
+       keeps its 32 phases; the core's own tank bench takes 5 MHz steps.
+     - .ci/run prints each configuration's wall and CPU time and the
+       whole run's; each bench's CPU time at one corner (design notes
+       1.14).
+     - Met (CI, commit 7926228, 8 cores): the whole .ci/run took 15.3
+       minutes of wall time and 81.0 CPU-minutes (the macro's
+       configuration 12.3 and 71.5, lna_core.toml 1.9 and 7.7); the
+       chain takes about 70 s a corner against 569 s on signoff's
+       extraction (design notes 1.14). All three configurations end in
+       SIGNOFF PASS.
+   * - 25
+     - Collapsing vss and vcas hides a measured loss between the halves,
+       and a comparison outside CI can't guard it.
+     - serious
+     - The reduction merges only the terminals of neighbouring fingers of
+       one kind and keeps the exact resistance between groups and between
+       the halves. signoff/lna_core.toml runs the extraction bench: LNA
+       gain at 2.442 GHz at every code and noise figure at the trimmed
+       code, with the coils and the mixer's load, on signoff's full
+       extraction and on the project's, at every corner of that
+       configuration.
+     - Rows extraction_gain and extraction_nf, 0.05 dB each (CI); tests
+       of the reduction in tests/test_reduce_extraction.py (exact star-mesh
+       figures, parallel gate resistors, two groups kept apart, garbled
+       netlists).
+     - Met (CI, commit 7926228): the largest differences are 0.0032 dB
+       of gain (ss_n40C_1v62, code 3) and 0.0013 dB of noise figure
+       (ss_85C_1v62). A first reduction that merged vss into one node a
+       kind in each half gave 0.027 to 0.040 dB (design notes 3.8).
+   * - 29
+     - Each quad pair carries under a quarter of its mean current for
+       7.6 to 12.6 % of the time, at every LO edge.
+     - serious for the quadrature path
+     - Not mended here: the figure is printed, and the quadrature path's
+       LO chain is sized against it (design notes 2.9).
+     - Chain figure quad_dead_pct at every corner (CI); tests of
+       ``measure.dead_pct`` (a sine with a known share, two pairs in both
+       orders, falling and rising edges, bad input).
+     - Printed (CI, commit 7926228): 9.94 % at tt_27C_1v80, 8.05 % at
+       ss_85C_1v62, 13.39 % at ss_n40C_1v62 and 11.69 % at
+       ff_n40C_1v98, 0.5 to 0.8 points above the review's 9.2, 7.6,
+       12.6 and 11.1 %, which were read from a run on signoff's
+       extraction by a method not recorded here. Open for the
+       quadrature path's LO drive (2 % or less).
