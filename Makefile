@@ -77,8 +77,9 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/lna_core.gds
 
-# signoff's full extraction with resistance, then the project's: the vss and
-# vcas meshes merged by device kind and half (layout/reduce_extraction.py)
+# signoff's full extraction with resistance, then the project's: fingers of
+# one kind joined into four groups a kind, each net reduced exactly to its
+# terminals (layout/reduce_extraction.py)
 extraction: build/layout/lna_core_pex.spice
 
 build/layout/lna_core_pex.spice: build/layout/lna_core.gds build/xschem/lna_core.spice layout/reduce_extraction.py

@@ -310,7 +310,7 @@ def dead_pct(t, currents, start, stop, fraction=0.25) -> float:
     prefix = suffix = None
     for x in currents:
         times, values = _window(t, x, start, stop)
-        level = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (times[-1] - times[0])
+        level = mean(t, x, start, stop)
         if level <= 0.0:
             raise MeasureError(f"dead time: mean current {level} is not positive")
         if grid is None:

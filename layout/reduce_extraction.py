@@ -330,8 +330,14 @@ def reduce(text, pieces=PIECES):
     find = sets.find
 
     for number, (kind, members) in enumerate(sorted(kinds.items())):
-        first = [{net_of(n): n for i in sorted(column) for n in reversed(netlist.devices[i].nodes)}
-                 for column in members]
+        # one terminal a net for each column: that of the first device, in signature order, on it
+        first = []
+        for column in members:
+            spots = {}
+            for index in sorted(column, key=lambda i: signature(netlist.devices[i])):
+                for node in netlist.devices[index].nodes:
+                    spots.setdefault(net_of(node), node)
+            first.append(spots)
         shared = sorted(set.intersection(*(set(f) for f in first)) & set(nets))
         distance = numpy.zeros((len(members), len(members)))
         for name in shared:
