@@ -101,7 +101,7 @@ capacitors, for the least gain and the most noise (ss_85C_1v62); slow at
 (ss_n40C_1v62); fast at -40 C and 1.98 V with high passives, for the most
 gain (ff_n40C_1v98). The table gives each
 row's worst figure at each corner, from the whole sign-off run of commit
-7926228 on a clean clone by .ci/run on 2026-12-23, whose run folders are
+58f26ce on a clean clone by .ci/run on 2026-12-23, whose run folders are
 build/signoff/keitrimreceiver/spec/BENCH/CORNER. In every transistor
 figure the LNA core is simulated from the project's extraction with
 resistance and capacitance (section 8), and the other blocks from their

@@ -5,7 +5,9 @@ keitrimreceiver design notes
 Each design failure met while building the macro is kept here with its
 cause and its fix. Figures name the run that gave them. Runs named
 ``readme_*`` are of the schematic first cut, before lna_core was drawn;
-runs named ``x*`` are of the extracted core, ``s*`` of the schematic.
+runs named ``x*`` are of the extracted core, ``s*`` of the schematic,
+and ``t_*``, ``t8_*``, ``t9_*`` and ``p4_*`` of the versions of the
+project's extraction in 3.8 (``t_chain_full`` of signoff's extraction).
 
 1 Benches
 =========
@@ -291,16 +293,18 @@ model's P1dB about one and the stepped run of the mixer alone, which plans
 the levels, 42 s. Nothing was cut from it. The extraction bench's time is
 mostly signoff's full netlist, which it runs as the reference.
 
-The whole CI run on a clean clone of commit 7926228 (8 cores,
-2026-12-23) took 15.3 minutes of wall time and 81.0 CPU-minutes, as
-.ci/run printed them: build 0.3, tests 0.6, the macro's configuration
-71.5 (12.3 minutes of wall time: spec 6.6, faults 5.7), lna_core.toml 7.7
-(1.9 minutes) and quad_headroom.toml 0.9 (0.3 minutes). From the run
-folders' times, the spec check spent about 22 minutes in the model bench
-at four corners, 11 in the 30 offset samples (about 22 s each), 7 in
-rx_noise, 5.4 in the chain and under 4 in the other benches; the model
-fault reran the model bench at every corner, about 22 minutes more. On 2
-cores that CPU time is about 41 minutes.
+The whole CI run on a clean clone of commit 58f26ce (8 cores,
+2026-12-23) took 15.8 minutes of wall time and 82.3 CPU-minutes, as
+.ci/run printed them: build 0.3, tests 0.5, the macro's configuration
+71.8 (12.8 minutes of wall time: spec 6.8, faults 6.1), lna_core.toml 8.9
+(2.0 minutes) and quad_headroom.toml 0.8 (0.3 minutes). From the run
+folders' times, the spec check spent about 21 minutes in the model bench
+at four corners, 11 in the 30 offset samples (about 23 s each), 7 in
+rx_noise, 5.4 in the chain and under 5 in the other benches; the model
+fault reran the model bench at every corner, about 21 minutes more. On 2
+cores that CPU time is about 42 minutes. The run before it, of commit
+7926228, whose reduction differed only in which terminal of a column
+measured its distance on a net, took 15.3 minutes and 81.0 CPU-minutes.
 
 The first whole CI run with the first reduction of 3.8 (commit 9159c97,
 8 cores) took 30.6 minutes of wall time and 162.1 CPU-minutes: the
@@ -523,7 +527,7 @@ The chain prints ``quad_dead_pct``: the share of the window (20 to
 carries under a quarter of its own mean current (``measure.dead_pct``,
 each current taken as linear between samples). It is 9.94 % at
 tt_27C_1v80, 8.05 % at ss_85C_1v62, 13.39 % at ss_n40C_1v62 and 11.69 %
-at ff_n40C_1v98 (CI run of commit 7926228), with a dip at every LO
+at ff_n40C_1v98 (CI run of commit 58f26ce), with a dip at every LO
 transition. Cause,
 by analysis (Design review, finding 29): the quads' common source, which
 also carries the gm drain and the bleed drain, holds about 0.2 pF, and the
@@ -689,7 +693,10 @@ code, noise figure at the trimmed code).
   still took 146 s, and CI 162.1 CPU-minutes (1.14).
 - Fingers merged as above, with four groups a kind: within 0.0032 dB for
   gain and 0.0013 dB for noise figure (runs p4_guard_CORNER), and the
-  chain takes 70 s (run p4_chain_tt). Hand AC runs at ss_n40C_1v62 gave
+  chain takes 70 s (run p4_chain_tt). Each column's terminal on a net,
+  from which its distance to the others is measured, was then taken in a
+  fixed order of its devices, which regrouped a few columns: 0.0034 and
+  0.0015 dB in the CI run of commit 58f26ce. Hand AC runs at ss_n40C_1v62 gave
   0.006, 0.003 and 0.002 dB at the worst code with two, four and eight
   groups, and a 10 ns piece of the chain took 3.0, 5.8 and 9.5 s, most of
   it in factoring the denser reduced networks.

@@ -397,9 +397,9 @@ project's extraction (design notes, 1.14 and 3.8); "CI" is the whole
      - .ci/run prints each configuration's wall and CPU time and the
        whole run's; each bench's CPU time at one corner (design notes
        1.14).
-     - Met (CI, commit 7926228, 8 cores): the whole .ci/run took 15.3
-       minutes of wall time and 81.0 CPU-minutes (the macro's
-       configuration 12.3 and 71.5, lna_core.toml 1.9 and 7.7); the
+     - Met (CI, commit 58f26ce, 8 cores): the whole .ci/run took 15.8
+       minutes of wall time and 82.3 CPU-minutes (the macro's
+       configuration 12.8 and 71.8, lna_core.toml 2.0 and 8.9); the
        chain takes about 70 s a corner against 569 s on signoff's
        extraction (design notes 1.14). All three configurations end in
        SIGNOFF PASS.
@@ -418,8 +418,8 @@ project's extraction (design notes, 1.14 and 3.8); "CI" is the whole
        of the reduction in tests/test_reduce_extraction.py (exact star-mesh
        figures, parallel gate resistors, two groups kept apart, garbled
        netlists).
-     - Met (CI, commit 7926228): the largest differences are 0.0032 dB
-       of gain (ss_n40C_1v62, code 3) and 0.0013 dB of noise figure
+     - Met (CI, commit 58f26ce): the largest differences are 0.0034 dB
+       of gain (ss_n40C_1v62, code 3) and 0.0015 dB of noise figure
        (ss_85C_1v62). A first reduction that merged vss into one node a
        kind in each half gave 0.027 to 0.040 dB (design notes 3.8).
    * - 29
@@ -431,7 +431,7 @@ project's extraction (design notes, 1.14 and 3.8); "CI" is the whole
      - Chain figure quad_dead_pct at every corner (CI); tests of
        ``measure.dead_pct`` (a sine with a known share, two pairs in both
        orders, falling and rising edges, bad input).
-     - Printed (CI, commit 7926228): 9.94 % at tt_27C_1v80, 8.05 % at
+     - Printed (CI, commit 58f26ce): 9.94 % at tt_27C_1v80, 8.05 % at
        ss_85C_1v62, 13.39 % at ss_n40C_1v62 and 11.69 % at
        ff_n40C_1v98, 0.5 to 0.8 points above the review's 9.2, 7.6,
        12.6 and 11.1 %, which were read from a run on signoff's

@@ -24,7 +24,7 @@ Every block is on transistors. The LNA core (lna_core) is drawn in Magic by `lay
 
 ## Results
 
-Each figure below is the worst over the corners that its row runs at, from CI's whole run of `signoff run signoff/keitrimreceiver.toml` on a clean clone of commit 7926228 on 2026-12-23 (`.ci/run`), whose run folders are build/signoff/keitrimreceiver/spec/BENCH/CORNER. In that run lna_core is the project's extraction and the other four blocks are schematics; the column Source says so for each row. The datasheet (`doc/datasheet.rst`, section 4) gives every row at every corner from the same run.
+Each figure below is the worst over the corners that its row runs at, from CI's whole run of `signoff run signoff/keitrimreceiver.toml` on a clean clone of commit 58f26ce on 2026-12-23 (`.ci/run`), whose run folders are build/signoff/keitrimreceiver/spec/BENCH/CORNER. In that run lna_core is the project's extraction and the other four blocks are schematics; the column Source says so for each row. The datasheet (`doc/datasheet.rst`, section 4) gives every row at every corner from the same run.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ The mixer's headroom cases that once failed are rows of `signoff/quad_headroom.t
 | strong_quad_margin | at least 0 mV | 40.9 mV | ss_n40C_1v62, -25 dBm |
 | strong_gm_margin | at least 0 mV | 132.0 mV | the same |
 
-The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and the mixer's input as load, on signoff's full extraction: the least step of the tank centre between codes is 49.6 MHz (ss_n40C_1v62). Its extraction bench runs the LNA's gain at 2.442 GHz at every code and its noise figure at the trimmed code, with the coils, the mixer and the bias, on signoff's full extraction and on the project's, and two rows hold the differences within 0.05 dB at every corner: the largest are 0.0032 dB of gain (ss_n40C_1v62, code 3) and 0.0013 dB of noise figure (ss_85C_1v62), from the same CI run (build/signoff/lna_core). The core takes 14,269 um2. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS. Two planted circuit faults are run by the macro's configuration: the input DC blocks at a quarter of their capacitance (`tests/faults/input_dc_block.patch`) fail input_match, and the bleed replica drawn at half a finger, which doubles the bleed (`tests/faults/bleed_replica.patch`), moves the model's P1dB below -25 dBm and fails input_p1db.
+The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and the mixer's input as load, on signoff's full extraction: the least step of the tank centre between codes is 49.6 MHz (ss_n40C_1v62). Its extraction bench runs the LNA's gain at 2.442 GHz at every code and its noise figure at the trimmed code, with the coils, the mixer and the bias, on signoff's full extraction and on the project's, and two rows hold the differences within 0.05 dB at every corner: the largest are 0.0034 dB of gain (ss_n40C_1v62, code 3) and 0.0015 dB of noise figure (ss_85C_1v62), from the same CI run (build/signoff/lna_core). The core takes 14,269 um2. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS. Two planted circuit faults are run by the macro's configuration: the input DC blocks at a quarter of their capacitance (`tests/faults/input_dc_block.patch`) fail input_match, and the bleed replica drawn at half a finger, which doubles the bleed (`tests/faults/bleed_replica.patch`), moves the model's P1dB below -25 dBm and fails input_p1db.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
@@ -100,19 +100,19 @@ CI's time, as `.ci/run` printed it at the end of the same run on this machine's 
 | Step | Wall (min) | CPU (min) |
 |---|---|---|
 | build | 0.2 | 0.3 |
-| tests | 0.5 | 0.6 |
-| signoff/keitrimreceiver.toml (spec 6.6 minutes, faults 5.7) | 12.3 | 71.5 |
-| signoff/lna_core.toml | 1.9 | 7.7 |
-| signoff/quad_headroom.toml | 0.3 | 0.9 |
-| whole run | 15.3 | 81.0 |
+| tests | 0.5 | 0.5 |
+| signoff/keitrimreceiver.toml (spec 6.8 minutes, faults 6.1) | 12.8 | 71.8 |
+| signoff/lna_core.toml | 2.0 | 8.9 |
+| signoff/quad_headroom.toml | 0.3 | 0.8 |
+| whole run | 15.8 | 82.3 |
 
-On a machine of 2 cores the same CPU time is about 41 minutes. Most of it is the model bench (about 5.5 minutes a corner, run again at every corner by the model fault), rx_noise (1 to 2.3 minutes a corner), the chain (about 1.4 minutes a corner) and the 30 offset samples (about 22 s each); the design notes (CPU time of each bench) give each bench's time at one corner on signoff's extraction and on the project's.
+On a machine of 2 cores the same CPU time is about 42 minutes. Most of it is the model bench (about 5.5 minutes a corner, run again at every corner by the model fault), rx_noise (1 to 2.3 minutes a corner), the chain (about 1.4 minutes a corner) and the 30 offset samples (about 23 s each); the design notes (CPU time of each bench) give each bench's time at one corner on signoff's extraction and on the project's.
 
 Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints. Every row of the specification is met at every locked corner; the list holds the quadrature path with its CML divide-by-two, which is not built yet, and its planted fault. The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI); its results are in the design notes, Crossing runs with the drawn core and Model at the crossings.
 
 ## Set-up and use
 
-On a fresh machine, two commands do all the set-up and use. The first draws lna_core, extracts it, builds the project's extraction and simulates the whole receiver at typical, then prints its gain and power (85 s of wall time on a clean clone of commit 7926228 on this machine, most of it the chain's transient); the second runs the tests.
+On a fresh machine, two commands do all the set-up and use. The first draws lna_core, extracts it, builds the project's extraction and simulates the whole receiver at typical, then prints its gain and power (79 s of wall time on a clean clone of commit 58f26ce on this machine, most of it the chain's transient); the second runs the tests.
 
     make run
     make test
