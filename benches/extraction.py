@@ -36,13 +36,8 @@ def figures_of(run, name, code=None):
         code = trim.pick(gains).code
     common.ngspice(run, f"noise_{name}", common.deck(run, "benches/lna_noise.sp", {"code": code}))
     (run.folder / "lna_noise.txt").rename(run.folder / f"noise_{name}.txt")
-    table = measure.read_table(run.folder / f"noise_{name}.txt")
-    at = int(abs(table["frequency"] - lna_noise.FREQ).argmin())
-    if abs(table["frequency"][at] - lna_noise.FREQ) > 1e3:
-        raise common.BenchError(f"the noise sweep has no point at {lna_noise.FREQ / 1e9} GHz")
-    total = table["onoise_spectrum"][at]
-    source = lna_noise.group_shares(measure.noise_contributions(table), at, total, SOURCE)["source"] * total
-    return code, [measure.gain_db(g, 1.0) for g in gains], measure.noise_figure_db(total, source)
+    nf_db, _ = lna_noise.noise_figure(run.folder / f"noise_{name}.txt", SOURCE)
+    return code, [measure.gain_db(g, 1.0) for g in gains], nf_db
 
 
 def extraction(corner):

@@ -41,17 +41,23 @@ def group_shares(parts, at, total, groups):
     return shares
 
 
-def lna_noise(corner):
-    groups = GROUPS | (DEVICES if common.schematic_core(corner.netlist) else {})
-    chosen = common.trim_code(corner)
-    common.ngspice(corner, "lna_noise", common.deck(corner, "benches/lna_noise.sp", {"code": chosen.code}))
-    table = measure.read_table(corner.folder / "lna_noise.txt")
+def noise_figure(path, groups):
+    """Noise figure at FREQ from a noise summary file, with each group's share of the output noise."""
+    table = measure.read_table(path)
     at = int(abs(table["frequency"] - FREQ).argmin())
     if abs(table["frequency"][at] - FREQ) > 1e3:
         raise common.BenchError(f"the noise sweep has no point at {FREQ / 1e9} GHz")
     total = table["onoise_spectrum"][at]
     shares = group_shares(measure.noise_contributions(table), at, total, groups)
-    figures = {"code": chosen.code, "nf_db": measure.noise_figure_db(total, shares["source"] * total)}
+    return measure.noise_figure_db(total, shares["source"] * total), shares
+
+
+def lna_noise(corner):
+    groups = GROUPS | (DEVICES if common.schematic_core(corner.netlist) else {})
+    chosen = common.trim_code(corner)
+    common.ngspice(corner, "lna_noise", common.deck(corner, "benches/lna_noise.sp", {"code": chosen.code}))
+    nf_db, shares = noise_figure(corner.folder / "lna_noise.txt", groups)
+    figures = {"code": chosen.code, "nf_db": nf_db}
     figures |= {f"share_{group}": share for group, share in shares.items() if group != "source"}
     return figures
 

@@ -376,6 +376,8 @@ def reduce(text, pieces=PIECES):
     devices = []
     for key in order:
         device, count = merged[key]
+        if any(word.lower().startswith("m=") for word in device.rest):
+            raise ExtractionError(f"device {device.name} already carries m")
         if count > 1:
             device.rest = device.rest + [f"m={count}"]
         devices.append(device)

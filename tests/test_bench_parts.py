@@ -1,10 +1,14 @@
 """Tests of the benches' own parts: the core check, the tone's window and the noise groups."""
 
+import pathlib
+
 import numpy
 import pytest
 
 from benches import chain, common, lna_noise
 from keitrim import measure
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 SCHEMATIC = """* cells
 .subckt lna_core g_p g_n s_p s_n d_p d_n vcas code2 code1 code0 vdd vss
@@ -145,3 +149,20 @@ def test_least_real_part_of_a_short_sweep_fails():
 def test_window_never_ends_past_its_stop():
     # 70 ns + 1/20 MHz rounds to 1.2000000000000002e-07 in floating point
     assert chain.whole_periods(20e6, 70e-9, 120e-9) <= 120e-9
+
+
+def test_noise_figure_from_a_summary():
+    # source 2e-18 of a 6e-18 total at 2.44 GHz: a noise factor of 3
+    nf_db, shares = lna_noise.noise_figure(CASES / "noise_summary.txt", {"source": r"^onoise_rrf_[pn]$"})
+    assert nf_db == pytest.approx(10 * numpy.log10(3))
+    assert shares["source"] == pytest.approx(1 / 3)
+
+
+def test_noise_figure_without_the_frequency_fails(tmp_path):
+    text = (CASES / "noise_summary.txt").read_text().replace("2.44e9 2.44e9", "2.45e9 2.45e9")
+    path = tmp_path / "noise.txt"
+    path.write_text(text)
+    with pytest.raises(common.BenchError, match="no point at 2.44 GHz"):
+        lna_noise.noise_figure(path, {"source": r"^onoise_rrf_[pn]$"})
+    with pytest.raises(measure.MeasureError):
+        lna_noise.noise_figure(tmp_path / "missing.txt", {"source": r"^onoise_rrf_[pn]$"})

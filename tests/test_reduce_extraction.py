@@ -138,6 +138,7 @@ def test_written_netlist_reads_back():
     (MESH.replace("R5 vss vss__a 2", "R5 vss vss__a 2\nR16 vss__c vss__d 2"), "a piece of its network"),
     (MESH.replace("R5 vss vss__a 2", "R5 vss__a g_p__1 2"), "joins two nets"),
     (MESH.replace("R14 c_p__1 c_p__2 1", "R14 c_p__1 c_p__3 1"), "off its resistor network"),
+    (MESH.replace("w=3.5 l=0.15\nX1", "w=3.5 l=0.15 m=2\nX1"), "already carries m"),
     ("", "no complete"),
 ])
 def test_garbled_netlists_fail(broken, says):
