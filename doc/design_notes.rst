@@ -305,6 +305,9 @@ fault reran the model bench at every corner, about 21 minutes more. On 2
 cores that CPU time is about 42 minutes. The run before it, of commit
 7926228, whose reduction differed only in which terminal of a column
 measured its distance on a net, took 15.3 minutes and 81.0 CPU-minutes.
+The run after it, of commit ce55356 (the noise figure read through one
+function, no other change to a figure), gave the same figures in 12.5
+minutes and 64.9 CPU-minutes, with fewer design runs sharing the cores.
 
 The first whole CI run with the first reduction of 3.8 (commit 9159c97,
 8 cores) took 30.6 minutes of wall time and 162.1 CPU-minutes: the

@@ -106,7 +106,7 @@ CI's time, as `.ci/run` printed it at the end of the same run on this machine's 
 | signoff/quad_headroom.toml | 0.3 | 0.8 |
 | whole run | 15.8 | 82.3 |
 
-On a machine of 2 cores the same CPU time is about 42 minutes. Most of it is the model bench (about 5.5 minutes a corner, run again at every corner by the model fault), rx_noise (1 to 2.3 minutes a corner), the chain (about 1.4 minutes a corner) and the 30 offset samples (about 23 s each); the design notes (CPU time of each bench) give each bench's time at one corner on signoff's extraction and on the project's.
+CI on a clean clone of commit ce55356, which only reads the noise figure through one function and adds two checks, gave the same figures to the digits shown, in 12.5 minutes and 64.9 CPU-minutes with fewer other runs sharing the machine. On a machine of 2 cores the larger CPU time is about 42 minutes. Most of it is the model bench (about 5.5 minutes a corner, run again at every corner by the model fault), rx_noise (1 to 2.3 minutes a corner), the chain (about 1.4 minutes a corner) and the 30 offset samples (about 23 s each); the design notes (CPU time of each bench) give each bench's time at one corner on signoff's extraction and on the project's.
 
 Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints. Every row of the specification is met at every locked corner; the list holds the quadrature path with its CML divide-by-two, which is not built yet, and its planted fault. The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction before the project's extraction was used; they were not run again.
 
