@@ -20,6 +20,10 @@ NOISE_SLACK     = 1e-9
 S11_FLOOR_DB    = -200.0
 REPEAT_SLACK    = 1e-6
 Z0_DIFFERENTIAL = 100.0
+IMAGE_CAP_DB    = 100.0
+DIVIDE_SLACK    = 0.25
+DIVIDE_PERIODS  = 4
+CLOCK_SLACK     = 0.05
 
 
 class MeasureError(ValueError):
@@ -38,6 +42,18 @@ def _number(label, value) -> float:
     except (TypeError, ValueError):
         raise MeasureError(f"{label}: {value!r} is not a number") from None
     if not math.isfinite(number):
+        raise MeasureError(f"{label}: {number} is not finite")
+    return number
+
+
+def _complex(label, value) -> complex:
+    if value is None or isinstance(value, (bool, str, bytes)):
+        raise MeasureError(f"{label}: {value!r} is not a number")
+    try:
+        number = complex(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{label}: {value!r} is not a number") from None
+    if not (math.isfinite(number.real) and math.isfinite(number.imag)):
         raise MeasureError(f"{label}: {number} is not finite")
     return number
 
@@ -254,8 +270,9 @@ def _window(t, x, start, stop) -> tuple[np.ndarray, np.ndarray]:
     return grid, values
 
 
-def amplitude(t, x, freq, start, stop) -> float:
-    """Peak amplitude of the freq component of x(t) over [start, stop]."""
+def phasor(t, x, freq, start, stop) -> complex:
+    """Complex peak amplitude of the freq component of x(t) over [start, stop], its phase referred to
+    start: A cos(2 pi freq (t - start) + phi) gives A exp(j phi)."""
     grid, values = _window(t, x, start, stop)
     start, stop = grid[0], grid[-1]
     freq = _number("freq", freq)
@@ -271,9 +288,14 @@ def amplitude(t, x, freq, start, stop) -> float:
         )
 
     # Single-bin Fourier coefficient
-    phasor = values * np.exp(-2j * np.pi * freq * (grid - start))
-    integral = np.sum(0.5 * (phasor[1:] + phasor[:-1]) * np.diff(grid))
-    return float(2.0 / (stop - start) * abs(integral))
+    weighted = values * np.exp(-2j * np.pi * freq * (grid - start))
+    integral = np.sum(0.5 * (weighted[1:] + weighted[:-1]) * np.diff(grid))
+    return complex(2.0 / (stop - start) * integral)
+
+
+def amplitude(t, x, freq, start, stop) -> float:
+    """Peak amplitude of the freq component of x(t) over [start, stop]."""
+    return float(abs(phasor(t, x, freq, start, stop)))
 
 
 def mean(t, x, start, stop) -> float:
@@ -330,6 +352,130 @@ def dead_pct(t, currents, start, stop, fraction=0.25) -> float:
 
 
 # ----------------------------------------------------------------------------
+# Divider
+# ----------------------------------------------------------------------------
+
+def crossings(t, x, level) -> tuple[np.ndarray, np.ndarray]:
+    """Zero crossings of x(t) that pass from -level to +level or back, as times and directions (+1, -1).
+
+    Each crossing is the last zero crossing, linearly interpolated, between
+    the samples at which x leaves one band for the other, so ringing inside
+    the band counts once.
+    """
+    time = _series("t", t, minimum=2)
+    signal = _series("x", x, minimum=2)
+    _paired(("t", "x"), time, signal)
+    _increasing("t", time)
+    level = _number("level", level)
+    if level <= 0.0:
+        raise MeasureError(f"level: {level} is not positive")
+
+    # samples outside the band, and the changes of side between them
+    state = np.where(signal >= level, 1, np.where(signal <= -level, -1, 0))
+    outside = np.flatnonzero(state)
+    change = np.flatnonzero(np.diff(state[outside]) != 0)
+    if change.size == 0:
+        return np.empty(0), np.empty(0, dtype=int)
+    after = outside[change + 1]
+
+    # last sign change before each arrival on the other side
+    positive = signal >= 0.0
+    flips = np.flatnonzero(positive[1:] != positive[:-1])
+    index = flips[np.searchsorted(flips, after, side="left") - 1]
+    times = time[index] - signal[index] * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+    return times, state[after]
+
+
+def clock_period(t, clock) -> float:
+    """Period of a clock from its rising crossings of zero, which must be regular over the data."""
+    signal = _series("clock", clock, minimum=2)
+    peak = float(np.abs(signal).max())
+    if peak == 0.0:
+        raise MeasureError("clock: held at zero")
+    times, directions = crossings(t, signal, 0.25 * peak)
+    rising = times[directions > 0]
+    if rising.size < 3:
+        raise MeasureError(f"clock: {rising.size} rising crossings, at least 3 needed")
+    periods = np.diff(rising)
+    period = float(np.median(periods))
+    if np.any(np.abs(periods - period) > CLOCK_SLACK * period):
+        index = int(np.argmax(np.abs(periods - period)))
+        raise MeasureError(f"clock: a period of {periods[index]} s at {rising[index]} s against {period} s")
+    time = _series("t", t)
+    if max(rising[0] - time[0], time[-1] - rising[-1]) > (1.0 + CLOCK_SLACK) * period:
+        raise MeasureError(f"clock: runs from {rising[0]} to {rising[-1]} s, not over the data")
+    return period
+
+
+def divides_from(t, clock, output, swing, slack=DIVIDE_SLACK, periods=DIVIDE_PERIODS) -> float:
+    """Time at which output, the difference of a divide-by-two, first divides clock correctly and keeps
+    doing so to the end of the data.
+
+    From that crossing on, every crossing of output through +-swing falls
+    within slack clock periods of one clock period after the one before and
+    within slack of a whole number of periods before the last one. At least
+    periods whole output periods must follow it, and the last crossing must
+    lie within 2 + slack periods of the end of the data, because the one
+    after it may not have reached the far side of the band by then.
+    """
+    time = _series("t", t, minimum=2)
+    period = clock_period(time, clock)
+    slack = _number("slack", slack)
+    if not 0.0 < slack < 0.5:
+        raise MeasureError(f"slack {slack} is not between 0 and 0.5 of a period")
+    signal = _series("output", output, minimum=2)
+    swing = _number("swing", swing)
+    times, _ = crossings(time, signal, swing)
+    if times.size < 2:
+        raise MeasureError(
+            f"output: {times.size} crossings through +-{swing}, its peak is {np.abs(signal).max():.4g}"
+        )
+
+    # spacing, and phase against the clock referred to the last crossing
+    regular = np.abs(np.diff(times) - period) <= slack * period
+    phase = (times - times[-1]) / period
+    locked = np.abs(phase - np.round(phase)) <= slack
+    good = np.concatenate((regular, [True])) & locked
+    bad = np.flatnonzero(~good)
+    first = int(bad[-1]) + 1 if bad.size else 0
+    if times.size - 1 - first < 2 * periods:
+        raise MeasureError(
+            f"output: divides by two for {(times.size - 1 - first) / 2} periods at the end of the data, "
+            f"at least {periods} needed (clock period {period} s, crossings every "
+            f"{np.median(np.diff(times)):.4g} s)"
+        )
+    if time[-1] - times[-1] > (2.0 + slack) * period:
+        raise MeasureError(f"output: stops crossing at {times[-1]} s, data run to {time[-1]} s")
+    return float(times[first])
+
+
+def crossing_frequency(t, x, swing, start=None) -> float:
+    """Frequency of x(t) from the rate of its crossings through +-swing from start on."""
+    time = _series("t", t, minimum=2)
+    times, _ = crossings(time, x, swing)
+    if start is not None:
+        times = times[times >= _number("start", start)]
+    if times.size < 3:
+        raise MeasureError(f"{times.size} crossings through +-{swing}, at least 3 needed for a frequency")
+    return float((times.size - 1) / (2.0 * (times[-1] - times[0])))
+
+
+def highest_passing(freqs, passes) -> float:
+    """Highest frequency of an increasing sweep below which every point passes (1) and none fails (0)."""
+    frequency = _series("freqs", freqs)
+    verdict = _series("passes", passes)
+    _paired(("freqs", "passes"), frequency, verdict)
+    _increasing("freqs", frequency)
+    if np.any((verdict != 0.0) & (verdict != 1.0)):
+        index = int(np.flatnonzero((verdict != 0.0) & (verdict != 1.0))[0])
+        raise MeasureError(f"passes: entry {index} ({verdict[index]}) is neither 0 nor 1")
+    if verdict[0] == 0.0:
+        raise MeasureError(f"the lowest swept point, {frequency[0]} Hz, fails")
+    failing = np.flatnonzero(verdict == 0.0)
+    return float(frequency[failing[0] - 1] if failing.size else frequency[-1])
+
+
+# ----------------------------------------------------------------------------
 # RF figures
 # ----------------------------------------------------------------------------
 
@@ -342,6 +488,35 @@ def gain_db(out_amplitude, in_amplitude) -> float:
             f"gain: amplitudes must be positive, got {out_amplitude} over {in_amplitude}"
         )
     return 20.0 * math.log10(out_amplitude / in_amplitude)
+
+
+def iq_balance(i_phasor, q_phasor) -> tuple[float, float, float]:
+    """Gain error in dB (Q over I), phase error in degrees and image rejection in dB of an I/Q pair.
+
+    The phase error is the angle of Q over I less 90 degrees, wrapped to
+    (-180, 180], so Q leading I by exactly 90 degrees reads 0 and a pair of
+    swapped sign reads near 180. The image rejection is taken with
+    sin^2(e/2) to keep a balanced pair out of round-off, and is held within
+    IMAGE_CAP_DB either side of 0 dB, so a pair balanced to better than
+    about 0.001 degree and 0.0002 dB reads the cap rather than infinity.
+    """
+    reference = _complex("i_phasor", i_phasor)
+    quadrature = _complex("q_phasor", q_phasor)
+    if reference == 0 or quadrature == 0:
+        raise MeasureError(f"I/Q: a phasor of zero has no phase ({reference}, {quadrature})")
+
+    ratio = quadrature / reference
+    gain = abs(ratio)
+    error = 180.0 - (180.0 - (math.degrees(np.angle(ratio)) - 90.0)) % 360.0
+    spread = 4.0 * gain * math.sin(math.radians(error) / 2.0) ** 2
+    wanted = (1.0 + gain) ** 2 - spread
+    image = (1.0 - gain) ** 2 + spread
+
+    # Either part can reach zero, so each is floored at 1e-10 of their sum,
+    # 2 (1 + g^2), which holds the figure within the cap.
+    floor = (wanted + image) * 10.0 ** (-IMAGE_CAP_DB / 10.0)
+    rejection = 10.0 * math.log10(max(wanted, floor) / max(image, floor))
+    return 20.0 * math.log10(gain), error, rejection
 
 
 def s11_db(z, z0=Z0_DIFFERENTIAL):

@@ -12,14 +12,21 @@ from keitrim.measure import (
     MeasureError,
     amplitude,
     centre,
+    clock_period,
+    crossing_frequency,
+    crossings,
     dead_pct,
+    divides_from,
     flatness_db,
     gain_db,
+    highest_passing,
+    iq_balance,
     least,
     headroom_pct,
     mean,
     noise_figure_db,
     noise_contributions,
+    phasor,
     read_table,
     read_values,
     s11_db,
@@ -235,6 +242,47 @@ def test_amplitude_rejects_bad_samples(time_grid):
 
 
 # ----------------------------------------------------------------------------
+# phasor
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("phase", [0.0, 0.7, -2.1, math.pi])
+def test_phasor_of_a_cosine_carries_its_phase(time_grid, phase):
+    signal = 0.9 + 0.3 * np.cos(2 * np.pi * 20e6 * (time_grid - START) + phase)
+    value = phasor(time_grid, signal, 20e6, START, STOP)
+    assert value == pytest.approx(0.3 * np.exp(1j * phase), abs=0.3 * 0.005)
+
+
+def test_phasor_of_a_sine_lags_by_90_degrees(time_grid):
+    signal = 0.2 * np.sin(2 * np.pi * 20e6 * (time_grid - START))
+    assert phasor(time_grid, signal, 20e6, START, STOP) == pytest.approx(-0.2j, abs=1e-3)
+
+
+def test_phasor_is_referred_to_the_window_start(time_grid):
+    signal = np.cos(2 * np.pi * 20e6 * time_grid)
+    later = START + 1 / (4 * 20e6)
+    first = phasor(time_grid, signal, 20e6, START, STOP)
+    second = phasor(time_grid, signal, 20e6, later, later + 10 / 20e6)
+    assert second / first == pytest.approx(1j, abs=0.005)
+
+
+def test_amplitude_is_the_magnitude_of_the_phasor(time_grid):
+    signal = baseband(time_grid)
+    assert amplitude(time_grid, signal, 40e6, START, STOP) == abs(phasor(time_grid, signal, 40e6, START, STOP))
+
+
+def test_phasor_rejects_bad_input(time_grid):
+    signal = baseband(time_grid)
+    with pytest.raises(MeasureError, match="not a whole number"):
+        phasor(time_grid, signal, 20e6, START, START + 2.5 / 20e6)
+    with pytest.raises(MeasureError, match="points"):
+        phasor(time_grid[:-3], signal, 20e6, START, STOP)
+    with pytest.raises(MeasureError, match="complex"):
+        phasor(time_grid, signal.astype(complex), 20e6, START, STOP)
+    with pytest.raises(MeasureError, match="freq"):
+        phasor(time_grid, signal, None, START, STOP)
+
+
+# ----------------------------------------------------------------------------
 # gain_db
 # ----------------------------------------------------------------------------
 
@@ -251,6 +299,79 @@ def test_gain_in_both_directions():
 def test_gain_rejects_bad_amplitudes(out_amplitude, in_amplitude):
     with pytest.raises(MeasureError):
         gain_db(out_amplitude, in_amplitude)
+
+
+# ----------------------------------------------------------------------------
+# iq_balance
+# ----------------------------------------------------------------------------
+
+def rotated(gain, degrees):
+    return gain * complex(math.cos(math.radians(degrees)), math.sin(math.radians(degrees)))
+
+
+def test_balanced_pair_reads_the_cap():
+    assert iq_balance(1.0, 1j) == (0.0, 0.0, 100.0)
+    reference = rotated(0.37, 33.0)
+    gain, phase, rejection = iq_balance(reference, reference * 1j)
+    assert gain == pytest.approx(0.0, abs=1e-12)
+    assert phase == pytest.approx(0.0, abs=1e-9)
+    assert rejection == pytest.approx(100.0, abs=1e-6)
+
+
+def test_iq_known_errors():
+    gain, phase, rejection = iq_balance(1.0, rotated(1.1, 92.0))
+    assert gain == pytest.approx(20 * math.log10(1.1), abs=1e-9)
+    assert phase == pytest.approx(2.0, abs=1e-9)
+    assert rejection == pytest.approx(10 * math.log10((1 + 2.2 * math.cos(math.radians(2)) + 1.21)
+                                                      / (1 - 2.2 * math.cos(math.radians(2)) + 1.21)), abs=1e-6)
+    assert rejection == pytest.approx(25.897, abs=1e-3)
+
+
+def test_image_rejection_of_phase_alone_and_gain_alone():
+    # g = 1: cot^2(e/2); e = 0: ((1 + g) / (1 - g))^2
+    assert iq_balance(1.0, rotated(1.0, 91.0))[2] == pytest.approx(41.1828, abs=1e-4)
+    assert iq_balance(1.0, rotated(1.0, 89.0))[2] == pytest.approx(41.1828, abs=1e-4)
+    assert iq_balance(1.0, rotated(1.0, 92.0))[2] == pytest.approx(35.1616, abs=1e-4)
+    for gain in (10 ** (0.3 / 20), 10 ** (-0.3 / 20)):
+        figures = iq_balance(1.0, rotated(gain, 90.0))
+        assert abs(figures[0]) == pytest.approx(0.3, abs=1e-9)
+        assert figures[2] == pytest.approx(35.2553, abs=1e-4)
+
+
+def test_iq_in_both_orders():
+    # Q over I with I and Q exchanged: gain error of the other sign, phase near -180
+    forward = iq_balance(1.0, rotated(2.0, 88.0))
+    backward = iq_balance(rotated(2.0, 88.0), 1.0)
+    assert forward[:2] == pytest.approx((6.0206, -2.0), abs=1e-4)
+    assert backward[:2] == pytest.approx((-6.0206, -178.0), abs=1e-4)
+    assert forward[2] == pytest.approx(-backward[2], abs=1e-9)
+
+
+@pytest.mark.parametrize("degrees, error", [(-90.0, 180.0), (270.0, 180.0), (-80.0, -170.0), (0.0, -90.0),
+                                            (180.0, 90.0)])
+def test_phase_error_wraps(degrees, error):
+    assert iq_balance(1.0, rotated(1.0, degrees))[1] == pytest.approx(error, abs=1e-9)
+
+
+def test_swapped_sign_is_held_at_the_negative_cap():
+    assert iq_balance(1.0, -1j) == (0.0, 180.0, -100.0)
+
+
+def test_iq_of_two_phasors_from_waveforms(time_grid):
+    omega = 2 * np.pi * 20e6
+    in_phase = 0.30 * np.cos(omega * time_grid)
+    quadrature = 0.31 * np.cos(omega * time_grid + math.radians(91.5))
+    gain, phase, _ = iq_balance(phasor(time_grid, in_phase, 20e6, START, STOP),
+                                phasor(time_grid, quadrature, 20e6, START, STOP))
+    assert gain == pytest.approx(20 * math.log10(0.31 / 0.30), abs=0.01)
+    assert phase == pytest.approx(1.5, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 1j), (1.0, 0.0), (complex(math.nan, 1), 1j), (1.0, math.inf),
+                                           (None, 1j), ("1", 1j), (1.0, [1j, 1j])])
+def test_iq_rejects_bad_input(first, second):
+    with pytest.raises(MeasureError):
+        iq_balance(first, second)
 
 
 # ----------------------------------------------------------------------------
@@ -690,3 +811,194 @@ def test_dead_pct_bad_input_fails(currents, says):
 def test_dead_pct_window_outside_fails():
     with pytest.raises(MeasureError, match="outside"):
         dead_pct(DEAD_T, [DEAD_A], 0, 20e-9)
+
+
+# ----------------------------------------------------------------------------
+# Divider
+# ----------------------------------------------------------------------------
+
+CLOCK     = 4.864e9
+PERIOD    = 1 / CLOCK
+DIV_T     = np.concatenate(([0.0], np.cumsum(np.random.default_rng(11).uniform(0.5e-12, 3e-12, 9000))))
+DIV_CLOCK = 0.4 * np.tanh(4 * np.sin(2 * np.pi * CLOCK * DIV_T))
+SWING     = 0.1
+
+
+def divided(time, ratio=2.0, phase=0.3, level=0.4, edge=5.0):
+    return level * np.tanh(edge * np.sin(2 * np.pi * CLOCK / ratio * time + phase))
+
+
+def first_zero(ratio, phase, after):
+    """First zero of divided(.., ratio, phase) after the time after."""
+    step = ratio / (2 * CLOCK)
+    offset = -phase / (2 * np.pi * CLOCK / ratio)
+    return offset + step * math.ceil((after - offset) / step + 1e-9)
+
+
+def test_crossings_of_a_square_wave_count_ringing_once():
+    time = np.linspace(0.0, 4e-9, 4001)
+    wave = divided(time, ratio=4.864, phase=0.0)       # 1 GHz
+    ringing = wave + 0.05 * np.sin(2 * np.pi * 40e9 * time) * (np.abs(wave) < 0.2)
+    times, directions = crossings(time, ringing, SWING)
+    assert times == pytest.approx(np.arange(1, 8) * 0.5e-9, abs=2e-12)
+    assert list(directions) == [-1, 1, -1, 1, -1, 1, -1]
+
+
+def test_crossings_inside_the_band_are_none():
+    times, directions = crossings(DIV_T, 0.05 * np.sin(2 * np.pi * 1e9 * DIV_T), SWING)
+    assert times.size == 0 and directions.size == 0
+
+
+def test_clock_period():
+    assert clock_period(DIV_T, DIV_CLOCK) == pytest.approx(PERIOD, rel=1e-3)
+    assert clock_period(DIV_T, -DIV_CLOCK) == pytest.approx(PERIOD, rel=1e-3)
+
+
+@pytest.mark.parametrize("clock, says", [
+    (np.zeros_like(DIV_T), "held at zero"),
+    (np.where(DIV_T < 10.25 * PERIOD, DIV_CLOCK, 0.4 * np.tanh(4.0)), "not over the data"),
+    (np.where(DIV_T < 5e-9, DIV_CLOCK, divided(DIV_T, ratio=0.8)), "a period of"),
+    (DIV_CLOCK[:-1], "points"),
+    (np.where(DIV_T > 3e-9, np.nan, DIV_CLOCK), "not finite"),
+    (None, "not numeric"),
+])
+def test_clock_that_is_garbled_or_stopped_fails(clock, says):
+    with pytest.raises(MeasureError, match=says):
+        clock_period(DIV_T, clock)
+
+
+@pytest.mark.parametrize("edge", [5.0, 0.3])
+def test_divides_from_the_first_crossing(edge):
+    # a square wave, and a sine (edge 0.3) whose peak 0.4 tanh(0.3) is 0.117
+    assert divides_from(DIV_T, DIV_CLOCK, divided(DIV_T, edge=edge), SWING) == pytest.approx(
+        first_zero(2.0, 0.3, 0.0), abs=2e-12)
+
+
+@pytest.mark.parametrize("start", [3.1e-9, 6.77e-9])
+def test_late_start_from_a_quiet_output(start):
+    noise = 0.02 * np.random.default_rng(4).standard_normal(DIV_T.size)
+    output = np.where(DIV_T < start, noise, divided(DIV_T, phase=1.1))
+    assert divides_from(DIV_T, DIV_CLOCK, output, SWING) == pytest.approx(first_zero(2.0, 1.1, start), abs=3e-12)
+
+
+@pytest.mark.parametrize("ratio", [3.0, 1.0, 0.9 * 2])
+def test_late_start_after_a_wrong_ratio(ratio):
+    # the wrong ratio ends low, so the divided wave's rising zero at 5 * PERIOD is the start
+    start = 5 * PERIOD
+    wrong = np.minimum(divided(DIV_T, ratio=ratio, phase=0.0), -0.4 * (DIV_T > start - 0.1 * PERIOD))
+    output = np.where(DIV_T < start, wrong, divided(DIV_T - start, phase=0.0))
+    assert divides_from(DIV_T, DIV_CLOCK, output, SWING) == pytest.approx(start, abs=3e-12)
+
+
+@pytest.mark.parametrize("ratio", [3.0, 1.0, 4.0, 2.0 / 0.95, 2.0 * 0.95, 4.864 / 3.0])
+def test_wrong_ratio_fails(ratio):
+    with pytest.raises(MeasureError, match="divides by two for"):
+        divides_from(DIV_T, DIV_CLOCK, divided(DIV_T, ratio=ratio), SWING)
+
+
+def test_too_few_periods_at_the_end_fails():
+    start = DIV_T[-1] - 3.2 * 2 * PERIOD
+    output = np.where(DIV_T < start, 0.0, divided(DIV_T))
+    with pytest.raises(MeasureError, match="at least 4 needed"):
+        divides_from(DIV_T, DIV_CLOCK, output, SWING)
+    assert divides_from(DIV_T, DIV_CLOCK, output, SWING, periods=3) > start
+
+
+@pytest.mark.parametrize("level", [0.0, 0.09])
+def test_output_too_small_fails(level):
+    with pytest.raises(MeasureError, match="0 crossings"):
+        divides_from(DIV_T, DIV_CLOCK, divided(DIV_T, level=level), SWING)
+
+
+def test_output_that_stops_fails():
+    with pytest.raises(MeasureError, match="stops crossing"):
+        divides_from(DIV_T, DIV_CLOCK, np.where(DIV_T < 12e-9, divided(DIV_T), 0.3), SWING)
+    with pytest.raises(MeasureError, match="stops crossing"):
+        divides_from(DIV_T, DIV_CLOCK, np.where(DIV_T < 12e-9, divided(DIV_T), 0.0), SWING)
+
+
+def test_divides_with_the_clock_of_either_sign():
+    output = divided(DIV_T)
+    assert divides_from(DIV_T, -DIV_CLOCK, output, SWING) == divides_from(DIV_T, DIV_CLOCK, output, SWING)
+    assert divides_from(DIV_T, DIV_CLOCK, -output, SWING) == pytest.approx(first_zero(2.0, 0.3, 0.0), abs=2e-12)
+
+
+@pytest.mark.parametrize("arguments, says", [
+    ((DIV_T, DIV_CLOCK, divided(DIV_T)[:-1], SWING), "points"),
+    ((DIV_T, DIV_CLOCK, np.where(DIV_T > 9e-9, np.nan, divided(DIV_T)), SWING), "not finite"),
+    ((DIV_T[::-1], DIV_CLOCK, divided(DIV_T), SWING), "not increasing"),
+    ((DIV_T, np.zeros_like(DIV_T), divided(DIV_T), SWING), "held at zero"),
+    ((DIV_T, DIV_CLOCK, None, SWING), "not numeric"),
+    ((DIV_T, DIV_CLOCK, divided(DIV_T), 0.0), "not positive"),
+    ((DIV_T, DIV_CLOCK, divided(DIV_T), None), "not a number"),
+])
+def test_divides_from_rejects_bad_input(arguments, says):
+    with pytest.raises(MeasureError, match=says):
+        divides_from(*arguments)
+
+
+def test_divides_from_rejects_a_slack_that_passes_other_ratios():
+    with pytest.raises(MeasureError, match="slack"):
+        divides_from(DIV_T, DIV_CLOCK, divided(DIV_T), SWING, slack=0.5)
+
+
+@pytest.mark.parametrize("frequency", [3.1e9, 1.7e9, 6.2e9])
+def test_crossing_frequency(frequency):
+    wave = 0.3 * np.tanh(3 * np.sin(2 * np.pi * frequency * DIV_T + 0.4))
+    assert crossing_frequency(DIV_T, wave, SWING) == pytest.approx(frequency, rel=2e-3)
+
+
+def test_crossing_frequency_from_a_start():
+    wave = np.where(DIV_T < 8e-9, divided(DIV_T, ratio=4.864 / 5.0), divided(DIV_T, ratio=4.864 / 2.5))
+    assert crossing_frequency(DIV_T, wave, SWING, start=8.05e-9) == pytest.approx(2.5e9, rel=3e-3)
+    assert crossing_frequency(DIV_T, wave, SWING, start=0.0) > 3.5e9
+
+
+@pytest.mark.parametrize("wave, start, says", [
+    (0.3 * np.sin(2 * np.pi * 0.08e9 * DIV_T), None, "2 crossings"),
+    (np.full_like(DIV_T, 0.3), None, "0 crossings"),
+    (0.3 * np.sin(2 * np.pi * 3e9 * DIV_T), 18e-9, "crossings"),
+    (0.3 * np.sin(2 * np.pi * 3e9 * DIV_T), math.nan, "not finite"),
+    (np.full(5, 0.3), None, "points"),
+])
+def test_crossing_frequency_fails_without_crossings(wave, start, says):
+    with pytest.raises(MeasureError, match=says):
+        crossing_frequency(DIV_T, wave, SWING, start=start)
+
+
+SWEEP = np.arange(4.0e9, 10.01e9, 0.25e9)
+
+
+@pytest.mark.parametrize("failing, expected", [
+    ([], 10.0e9),
+    ([12], 6.75e9),
+    ([16], 7.75e9),
+    ([12, 16], 6.75e9),
+    ([16, 12], 6.75e9),
+    ([1], 4.0e9),
+    ([24], 9.75e9),
+])
+def test_highest_passing(failing, expected):
+    passes = np.ones(SWEEP.size)
+    passes[failing] = 0
+    assert highest_passing(SWEEP, passes) == expected
+    assert highest_passing(list(SWEEP), [bool(value) for value in passes]) == expected
+
+
+def test_highest_passing_ignores_passes_above_a_failure():
+    assert highest_passing([4e9, 5e9, 6e9, 7e9], [1, 1, 0, 1]) == 5e9
+
+
+@pytest.mark.parametrize("freqs, passes, says", [
+    ([4e9, 5e9, 6e9], [0, 1, 1], "lowest swept point"),
+    ([6e9, 5e9, 4e9], [1, 1, 1], "not increasing"),
+    ([4e9, 5e9, 6e9], [1, 1], "points"),
+    ([4e9, 5e9, 6e9], [1, 0.5, 1], "neither 0 nor 1"),
+    ([4e9, 5e9, 6e9], [1, 2, 1], "neither 0 nor 1"),
+    ([4e9, math.nan, 6e9], [1, 1, 1], "not finite"),
+    ([], [], "no data"),
+    (None, [1], "not numeric"),
+])
+def test_highest_passing_rejects_bad_input(freqs, passes, says):
+    with pytest.raises(MeasureError, match=says):
+        highest_passing(freqs, passes)
