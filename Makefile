@@ -2,7 +2,7 @@
 # Makefile    netlists, simulation, tests and sign-off of keitrimreceiver
 # ============================================================================
 
-CELLS   := lna_core lna_input mixer lo_buffer bias
+CELLS   := lna_core lna_input mixer lo_divider bias
 CONFIG  := signoff/keitrimreceiver.toml
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER  ?= tt_27C_1v80

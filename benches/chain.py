@@ -12,7 +12,7 @@ from keitrim import measure
 from benches import common
 
 RF = 2.452e9        # tone; signoff sim --at frf=2.44e9 sets another
-LO = 2.432e9        # the LO of lo_running.sp
+LO = 2.432e9        # half the bench LO of lo_running.sp
 PRF = -40.0         # dBm available; signoff sim --at prf=-25 sets another level
 START, STOP = 20e-9, 120e-9   # measurement window, after the LO coupling has settled
 MIDDLE = 70e-9
@@ -47,6 +47,9 @@ def available(prf):
     return (2 * 100 * 1e-3 * 10 ** (prf / 10)) ** 0.5
 
 
+DIVIDER_SWING = 0.1  # V, master output difference that counts as a toggle
+
+
 def chain(corner):
     prf, rf = setting("prf", PRF), setting("frf", RF)
     vavail = available(prf)
@@ -55,39 +58,67 @@ def chain(corner):
     common.ngspice(corner, "chain", common.deck(corner, "benches/chain.sp",
                                                 {"code": chosen.code, "frf": rf, "vavail": vavail}), minutes=40)
     table = measure.read_table(corner.folder / "chain.txt")
-    time, baseband = table["time"], table["v(bb_p)"] - table["v(bb_n)"]
+    time = table["time"]
+    baseband = {"i": table["v(bbi_p)"] - table["v(bbi_n)"], "q": table["v(bbq_p)"] - table["v(bbq_n)"]}
 
-    def gain(start, stop):
+    # the divider must divide correctly before the window opens
+    started = measure.divides_from(time, table["v(lo_p)"] - table["v(lo_n)"],
+                                   table["v(xdut.xdiv.m_p)"] - table["v(xdut.xdiv.m_n)"], DIVIDER_SWING)
+    if started > START:
+        raise measure.MeasureError(f"the divider first divides correctly at {started * 1e9:.2f} ns, "
+                                   f"after the window opens at {START * 1e9:.0f} ns")
+
+    def gain(path, start, stop):
         stop = whole_periods(intermediate, start, stop)
-        return measure.gain_db(measure.amplitude(time, baseband, intermediate, start, stop), vavail)
+        return measure.gain_db(measure.amplitude(time, baseband[path], intermediate, start, stop), vavail)
+
+    # I/Q balance at the IF; Q leads I by 90 degrees for RF above the LO
+    stop = whole_periods(intermediate, START, STOP)
+    if rf <= LO:
+        raise measure.MeasureError(f"tone {rf} Hz: the I/Q figures are defined for a tone above the LO")
+    phasors = {path: measure.phasor(time, baseband[path], intermediate, START, stop) for path in baseband}
+    gain_error, phase_error, rejection = measure.iq_balance(phasors["i"], phasors["q"])
+
+    # LNA gain into the two mixers, at the tone
+    tone_stop = whole_periods(rf, START, STOP)
+    tank = measure.amplitude(time, table["v(xdut.tank_p)"] - table["v(xdut.tank_n)"], rf, START, tone_stop)
 
     # supply current over the window, by the trapezoidal rule
     current = -measure.mean(time, table["i(vdd)"], START, STOP)
 
-    # quad current per gm drain: least instant value over the whole run (it falls at the LO
-    # crossings), and the headroom of its mean over the peak of its RF signal current, over
-    # the whole periods of the tone that the window holds
+    # quad current per gm drain in each mixer: least instant value over the whole run (it falls at
+    # the LO crossings), and the headroom of its mean over the peak of its RF signal current
     quad = {name: table[name] for name in table if name.startswith("quad_id_")}
-    tone_stop = whole_periods(rf, START, STOP)
     headroom = {name: measure.headroom_pct(time, q, rf, START, tone_stop) for name, q in quad.items()}
 
     # Vds - Vdsat of the gm and quad devices: least over the whole run from 0 ns, which holds the
-    # operating point (the LO at its mean level, both quad gates equal: a crossing held still),
-    # and least over the window with the LO running
+    # operating point (the divider at its metastable point, both quad gates equal: a crossing held
+    # still), and least over the window with the LO running
     running = time >= START
     margins = {group: {name: table[name] for name in table if name.startswith(f"{group}_sat_")}
                for group in ("gm", "quad")}
+    gains = {path: gain(path, START, STOP) for path in baseband}
     figures = {
         "code": chosen.code,
         "code_at_end": int(chosen.at_end),
-        "gain_db": gain(START, STOP),
-        "gain_early_db": gain(START, MIDDLE),
-        "gain_late_db": gain(MIDDLE, STOP),
+        "gain_db": min(gains.values()),
+        "gain_i_db": gains["i"],
+        "gain_q_db": gains["q"],
+        "gain_early_db": min(gain(path, START, MIDDLE) for path in baseband),
+        "gain_late_db": min(gain(path, MIDDLE, STOP) for path in baseband),
+        "lna_gain_db": measure.gain_db(tank, vavail),
+        "iq_gain_error_db": gain_error,
+        "iq_phase_error_deg": phase_error,
+        "image_rejection_db": rejection,
         "power_mw": 1e3 * corner.vdd * current,
+        "divider_start_ns": 1e9 * started,
         "quad_min_ua": 1e6 * measure.least({name: q.min() for name, q in quad.items()})[1],
         "quad_headroom_pct": measure.least(headroom)[1],
-        # share of the window in which either quad pair carries under a quarter of its mean
+        # share of the window in which any quad pair of either mixer carries under a quarter of its mean
         "quad_dead_pct": measure.dead_pct(time, [quad[name] for name in sorted(quad)], START, STOP),
+        # quad gates' crossing above their midpoint, in percent of their swing
+        "lo_overlap_pct": min(measure.overlap_pct(time, table[f"v(xdut.lo{path}_p)"], table[f"v(xdut.lo{path}_n)"],
+                                                  START, STOP) for path in baseband),
     }
     for group, devices in margins.items():
         figures[f"{group}_sat_mv"] = 1e3 * measure.least({n: v.min() for n, v in devices.items()})[1]

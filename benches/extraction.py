@@ -11,7 +11,7 @@ from keitrim import measure, trim
 from benches import common, lna_noise
 
 PROJECT = common.ROOT / "build/layout/lna_core_pex.spice"
-CELLS = ("lna_input", "mixer", "lo_buffer", "bias")
+CELLS = ("lna_input", "mixer", "lo_divider", "bias")
 SOURCE = {"source": lna_noise.GROUPS["source"]}
 
 

@@ -12,4 +12,4 @@ vcode0  code0 0  {vdd*b0}
 rrf_p   erf_p rf_p 50 temp=16.85
 rrf_n   erf_n rf_n 50 temp=16.85
 
-xdut vdd 0 rf_p rf_n lo_p lo_n bb_p bb_n iref code2 code1 code0 keitrimreceiver
+xdut vdd 0 rf_p rf_n lo_p lo_n bbi_p bbi_n bbq_p bbq_n iref code2 code1 code0 keitrimreceiver

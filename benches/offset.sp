@@ -1,15 +1,16 @@
-* offset.sp    baseband DC offset with the LO running, no tone
+* offset.sp    I and Q baseband DC offsets with the LO running, no tone
 * ============================================================================
 * One mismatch sample a run; signoff draws the samples.
 .param mc_mm_switch=1
 * code 3 is the code that the trim search picks at typical; the offset does
-* not depend on the bank, which sits ahead of the mixer's coupling capacitors.
+* not depend on the bank, which sits ahead of the mixers' coupling capacitors.
 .param code=3
 .include ../spice/coil.spice
 .include ../spice/lna.spice
 .include ../spice/keitrimreceiver.spice
 .include fixture.sp
 .include lo_running.sp
+.include divider_start.sp
 vrf_p erf_p 0 0
 vrf_n erf_n 0 0
 
@@ -17,5 +18,17 @@ vrf_n erf_n 0 0
 .options klu
 * a 10 ps ceiling: offsets agree within 0.01 mV with a 4 ps one (fixed seeds)
 .tran 1p 30n 0 10p
-.meas tran offset_mv avg par('1000*(v(bb_p)-v(bb_n))') from=10n to=30n
+.save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(lo_p) v(lo_n) v(xdut.xdiv.m_p) v(xdut.xdiv.m_n)
+.meas tran offset_i_mv avg par('1000*(v(bbi_p)-v(bbi_n))') from=10n to=30n
+.meas tran offset_q_mv avg par('1000*(v(bbq_p)-v(bbq_n))') from=10n to=30n
+* the worse of I and Q, with its sign
+.meas tran offset_mv param='abs(offset_i_mv) > abs(offset_q_mv) ? offset_i_mv : offset_q_mv'
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata divider.txt v(lo_p) v(lo_n) v(xdut.xdiv.m_p) v(xdut.xdiv.m_n)
+.endc
 .end

@@ -1,4 +1,4 @@
-* ports.sp    supply, reference, LO feed and baseband load
+* ports.sp    supply, reference, LO feed and baseband loads
 * ============================================================================
 * supply and reference
 vdd     vdd   0  {vdd}
@@ -8,7 +8,10 @@ iref    0     iref  20u
 rlo_p   elo_p lo_p 50
 rlo_n   elo_n lo_n 50
 
-* baseband load
-cbb_p   bb_p  0  1p
-cbb_n   bb_n  0  1p
-rbb     bb_p  bb_n 20k
+* baseband loads, I and Q alike
+cbbi_p  bbi_p 0  1p
+cbbi_n  bbi_n 0  1p
+rbbi    bbi_p bbi_n 20k
+cbbq_p  bbq_p 0  1p
+cbbq_n  bbq_n 0  1p
+rbbq    bbq_p bbq_n 20k

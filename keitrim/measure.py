@@ -449,6 +449,23 @@ def divides_from(t, clock, output, swing, slack=DIVIDE_SLACK, periods=DIVIDE_PER
     return float(times[first])
 
 
+def overlap_pct(t, positive, negative, start, stop) -> float:
+    """Mean level at which two complementary drives cross over [start, stop], above the midpoint of the
+    positive one's swing, in percent of that swing: positive for make-before-break, negative for a gap."""
+    grid, high = _window(t, positive, start, stop)
+    _, low = _window(t, negative, start, stop)
+    top, bottom = float(high.max()), float(high.min())
+    if top - bottom <= 0.0:
+        raise MeasureError("overlap: the drive does not swing")
+    difference = high - low
+    index = np.flatnonzero(np.sign(difference[1:]) * np.sign(difference[:-1]) < 0)
+    if index.size < 2:
+        raise MeasureError(f"overlap: {index.size} crossings in the window, at least 2 needed")
+    share = difference[index] / (difference[index] - difference[index + 1])
+    level = high[index] + share * (high[index + 1] - high[index])
+    return float(100.0 * (np.mean(level) - 0.5 * (top + bottom)) / (top - bottom))
+
+
 def crossing_frequency(t, x, swing, start=None) -> float:
     """Frequency of x(t) from the rate of its crossings through +-swing from start on."""
     time = _series("t", t, minimum=2)

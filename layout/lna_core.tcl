@@ -5,7 +5,7 @@
 # x and the n half is its mirror, so every shape of a half is drawn once with
 # the side sign s (-1 for p, +1 for n) and outward coordinates.
 
-set cfix_side 20.15
+set cfix_side 19.7
 set out_dir   build/layout
 
 # ----------------------------------------------------------------------------

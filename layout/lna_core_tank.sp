@@ -2,8 +2,9 @@
 * ============================================================================
 * The core with its three coil pairs, biased at the typical operating point
 * of the bias block (lna_vg 0.774 V, lna_vcas 1.534 V, M1 at 2.5 mA). Each
-* tank node carries the mixer's input at 2.44 GHz (44 ohm in series with 139 fF, from
-* an AC run of the mixer at typical) and 40 fF of routing, as in lna.spice.
+* tank node carries the I and Q mixers' inputs at 2.44 GHz (each 44 ohm in
+* series with 139 fF, from an AC run of the mixer at typical) and 40 fF of
+* routing, as in lna.spice.
 .param code=0
 .param b2={floor(code/4)} b1={floor((code-4*b2)/2)} b0={code-4*b2-2*b1}
 .include $ROOT/spice/coil.spice
@@ -33,11 +34,15 @@ xls_n   s_n  0    coil l=0.85n
 xld_p   vdd  d_p  coil l=0.85n
 xld_n   vdd  d_n  coil l=0.85n
 
-* mixer input and routing
+* I and Q mixer inputs and routing
 rmix_p  d_p   mix_p 44
 cmix_p  mix_p 0     139f
 rmix_n  d_n   mix_n 44
 cmix_n  mix_n 0     139f
+rmixq_p d_p   mixq_p 44
+cmixq_p mixq_p 0    139f
+rmixq_n d_n   mixq_n 44
+cmixq_n mixq_n 0    139f
 cw_p    d_p   0     40f
 cw_n    d_n   0     40f
 

@@ -3,32 +3,39 @@
 * ============================================================================
 * Ports in the order of the macro's port table. Wire loads are estimates of
 * the routing between the blocks, as ideal capacitors to vss; they go once a
-* block is drawn and extracted with its wiring.
+* block is drawn and extracted with its wiring. The divider sits between the
+* two mixers, so the I and Q feeds have the same length.
 
-.subckt keitrimreceiver vdd vss rf_p rf_n lo_p lo_n bb_p bb_n iref code2 code1 code0
+.subckt keitrimreceiver vdd vss rf_p rf_n lo_p lo_n bbi_p bbi_n bbq_p bbq_n iref code2 code1 code0
 
 * bias distribution
-xbias iref lna_vg lna_vcas mix_vg mix_vbleed lo_vtail lo_vcm vdd vss bias
+xbias iref lna_vg lna_vcas mix_vg mix_vbleed div_vtail div_vclk lo_vcm vdd vss bias
 
 * LNA with its coils
 xlna  rf_p rf_n tank_p tank_n lna_vg lna_vcas code2 code1 code0 vdd vss lna
 
-* mixer
-xmix  tank_p tank_n lo_buf_p lo_buf_n bb_p bb_n mix_vg mix_vbleed vdd vss mixer
+* I and Q mixers on one tank
+xmixi tank_p tank_n loi_p loi_n bbi_p bbi_n mix_vg mix_vbleed vdd vss mixer
+xmixq tank_p tank_n loq_p loq_n bbq_p bbq_n mix_vg mix_vbleed vdd vss mixer
 
-* LO buffer
-xlo   lo_p lo_n lo_buf_p lo_buf_n lo_vtail lo_vcm vdd vss lo_buffer
+* divide-by-two from the 2 x LO input
+xdiv  lo_p lo_n loi_p loi_n loq_p loq_n div_vtail div_vclk lo_vcm vdd vss lo_divider
 
 * wire loads between blocks (estimates)
-cw_lo_p   lo_buf_p   vss 30f
-cw_lo_n   lo_buf_n   vss 30f
-cw_bb_p   bb_p       vss 20f
-cw_bb_n   bb_n       vss 20f
+cw_loi_p  loi_p      vss 30f
+cw_loi_n  loi_n      vss 30f
+cw_loq_p  loq_p      vss 30f
+cw_loq_n  loq_n      vss 30f
+cw_bbi_p  bbi_p      vss 20f
+cw_bbi_n  bbi_n      vss 20f
+cw_bbq_p  bbq_p      vss 20f
+cw_bbq_n  bbq_n      vss 20f
 cw_vg     lna_vg     vss 20f
 cw_vcas   lna_vcas   vss 20f
 cw_mvg    mix_vg     vss 20f
 cw_bleed  mix_vbleed vss 20f
-cw_tail   lo_vtail   vss 20f
+cw_tail   div_vtail  vss 20f
+cw_vclk   div_vclk   vss 20f
 cw_vcm    lo_vcm     vss 20f
 
 .ends keitrimreceiver

@@ -26,6 +26,7 @@ from keitrim.measure import (
     mean,
     noise_figure_db,
     noise_contributions,
+    overlap_pct,
     phasor,
     read_table,
     read_values,
@@ -1002,3 +1003,47 @@ def test_highest_passing_ignores_passes_above_a_failure():
 def test_highest_passing_rejects_bad_input(freqs, passes, says):
     with pytest.raises(MeasureError, match=says):
         highest_passing(freqs, passes)
+
+
+# ----------------------------------------------------------------------------
+# Overlap of complementary drives
+# ----------------------------------------------------------------------------
+
+def _trapezoids(rise, fall, period=1.0, points=20001):
+    """A drive that rises in rise and falls in fall, high for half the period between the edges' starts,
+    and its complement half a period later; both swing from 0 to 1."""
+    time = np.linspace(0.0, 4.0 * period, points)
+    phase = (time % period) / period
+
+    def wave(phase):
+        up = np.clip(phase / rise, 0.0, 1.0)
+        down = np.clip((phase - 0.5) / fall, 0.0, 1.0)
+        return np.where(phase < 0.5, up, 1.0 - down)
+
+    return time, wave(phase), wave((phase + 0.5) % 1.0)
+
+
+def test_overlap_of_equal_edges_is_zero():
+    time, high, low = _trapezoids(0.1, 0.1)
+    assert overlap_pct(time, high, low, 0.5, 3.5) == pytest.approx(0.0, abs=0.1)
+
+
+def test_overlap_of_slow_fall_is_make_before_break():
+    # rise in 0.1, fall in 0.3: the falling side meets the rising one at t = 0.075, level 0.75
+    time, high, low = _trapezoids(0.1, 0.3)
+    assert overlap_pct(time, high, low, 0.5, 3.5) == pytest.approx(25.0, abs=0.2)
+
+
+def test_overlap_of_slow_rise_is_a_gap():
+    time, high, low = _trapezoids(0.3, 0.1)
+    assert overlap_pct(time, high, low, 0.5, 3.5) == pytest.approx(-25.0, abs=0.2)
+
+
+def test_overlap_needs_a_swing_and_crossings():
+    time = np.linspace(0.0, 1.0, 101)
+    with pytest.raises(MeasureError):
+        overlap_pct(time, np.ones_like(time), np.zeros_like(time), 0.1, 0.9)
+    with pytest.raises(MeasureError):
+        overlap_pct(time, time, -time, 0.1, 0.9)
+    with pytest.raises(MeasureError):
+        overlap_pct(time, time, [math.nan] * 101, 0.1, 0.9)

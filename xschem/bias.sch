@@ -10,7 +10,8 @@ C {devices/opin.sym} -400 -560 0 0 {name=p2 lab=lna_vg}
 C {devices/opin.sym} -400 -520 0 0 {name=p3 lab=lna_vcas}
 C {devices/opin.sym} -400 -480 0 0 {name=p4 lab=mix_vg}
 C {devices/opin.sym} -400 -440 0 0 {name=p5 lab=mix_vbleed}
-C {devices/opin.sym} -400 -400 0 0 {name=p6 lab=lo_vtail}
+C {devices/opin.sym} -400 -400 0 0 {name=p6 lab=div_vtail}
+C {devices/opin.sym} -400 -380 0 0 {name=p10 lab=div_vclk}
 C {devices/opin.sym} -400 -360 0 0 {name=p7 lab=lo_vcm}
 C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p9 lab=vss}
@@ -58,7 +59,7 @@ C {devices/lab_pin.sym} 620 -100 0 0 {name=l28 lab=vdd}
 T {37.5 uA} 540 -50 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MPtail W=20 L=1 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 820 -70 0 0 {name=l30 lab=lo_vtail}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=l30 lab=div_vtail}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l31 lab=pref}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l32 lab=vdd}
 T {50 uA} 740 -50 0 0 0.3 0.3 {}
@@ -99,11 +100,11 @@ C {devices/lab_pin.sym} 580 -400 0 0 {name=l55 lab=mix_vbleed}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l56 lab=vdd}
 T {one bleed finger, 1/16} 540 -350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MRtail W=1.5 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 170 0 0 {name=l57 lab=lo_vtail}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l57 lab=div_vtail}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l58 lab=vss}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l59 lab=lo_vtail}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l59 lab=div_vtail}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l60 lab=vss}
-T {one tail finger, 1/64} 740 250 0 0 0.3 0.3 {}
+T {one tail unit, 1/20 of a latch tail} 740 250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MRvcm W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 0 {name=l61 lab=lo_vcm}
 C {devices/lab_pin.sym} 1020 230 0 0 {name=l62 lab=cm_s}
@@ -309,3 +310,15 @@ C {devices/lab_pin.sym} 1200 170 0 0 {name=l900 lab=cm_s}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=l901 lab=cm_x0}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l902 lab=vss}
 T {gm Vdsat + 0.1 V above the gm drain} 1140 250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=MPclk W=20 L=1 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -130 0 0 {name=l903 lab=vdd}
+C {devices/lab_pin.sym} 2220 -70 0 0 {name=l904 lab=div_vclk}
+C {devices/lab_pin.sym} 2180 -100 0 0 {name=l905 lab=pref}
+C {devices/lab_pin.sym} 2220 -100 0 0 {name=l906 lab=vdd}
+T {50 uA} 2140 -50 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 200 0 0 {name=MRclk W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 170 0 0 {name=l907 lab=div_vclk}
+C {devices/lab_pin.sym} 2220 230 0 0 {name=l908 lab=vss}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=l909 lab=div_vclk}
+C {devices/lab_pin.sym} 2220 200 0 0 {name=l910 lab=vss}
+T {clock pair replica: its peak density, so the tail keeps 0.3 V} 2140 250 0 0 0.3 0.3 {}

@@ -49,10 +49,10 @@ C {devices/lab_pin.sym} 420 -200 0 1 {name=l18 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=Cexn model=cap_mim_m3_1 W=8.6 L=8.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -230 0 0 {name=l19 lab=g_n}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l20 lab=s_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=Cfixa model=cap_mim_m3_1 W=20.15 L=20.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=Cfixa model=cap_mim_m3_1 W=19.7 L=19.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=l21 lab=d_p}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l22 lab=d_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -400 0 0 {name=Cfixb model=cap_mim_m3_1 W=20.15 L=20.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -400 0 0 {name=Cfixb model=cap_mim_m3_1 W=19.7 L=19.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1150 -430 0 0 {name=l105 lab=d_n}
 C {devices/lab_pin.sym} 1150 -370 0 0 {name=l106 lab=d_p}
 T {sets code 0 centre; two halves, one top plate each side} 940 -350 0 0 0.3 0.3 {}
