@@ -17,18 +17,25 @@ vrf_n erf_n 0 0
 * KLU for the drawn core's extraction, as in the chain deck
 .options klu
 * a 10 ps ceiling: offsets agree within 0.01 mV with a 4 ps one (fixed seeds)
-.tran 1p 30n 0 10p
 .save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(lo_p) v(lo_n) v(xdut.xdiv.m_p) v(xdut.xdiv.m_n)
-.meas tran offset_i_mv avg par('1000*(v(bbi_p)-v(bbi_n))') from=10n to=30n
-.meas tran offset_q_mv avg par('1000*(v(bbq_p)-v(bbq_n))') from=10n to=30n
-* the worse of I and Q, with its sign
-.meas tran offset_mv param='abs(offset_i_mv) > abs(offset_q_mv) ? offset_i_mv : offset_q_mv'
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-run
+tran 1p 30n 0 10p
+let bbi = v(bbi_p) - v(bbi_n)
+let bbq = v(bbq_p) - v(bbq_n)
+meas tran offset_i avg bbi from=10n to=30n
+meas tran offset_q avg bbq from=10n to=30n
+let offset_i_mv = 1000 * offset_i
+let offset_q_mv = 1000 * offset_q
+* the worse of I and Q, with its sign
+let worse_i = abs(offset_i_mv) > abs(offset_q_mv)
+let offset_mv = worse_i * offset_i_mv + (1 - worse_i) * offset_q_mv
+echo offset_i_mv = $&offset_i_mv
+echo offset_q_mv = $&offset_q_mv
+echo offset_mv = $&offset_mv
 wrdata divider.txt v(lo_p) v(lo_n) v(xdut.xdiv.m_p) v(xdut.xdiv.m_n)
 .endc
 .end

@@ -9,12 +9,13 @@ the circuit with the LO frozen there.
 
 Method
   1. A 28 ns transient with the LO running and no RF gives the levels of the
-     LO buffer's inputs and outputs (the quad gates) at 32 equally spaced
-     phases of the LO period, averaged over 16 periods from 20 ns.
+     divider's clock gates, its latches' outputs and the quad gates of both
+     mixers at 32 equally spaced phases of the 2.432 GHz LO period, averaged
+     over 16 periods from 20 ns.
   2. At each phase the bench holds those four nodes at their levels through
      chokes, and the LO sources at their EMF, and runs .ac and .noise about
      the frozen operating point, at baseband (1.26 kHz to 50 MHz) and near
-     the LO (2.372 to 2.492 GHz). The output is bb_p - bb_n.
+     the LO (2.372 to 2.492 GHz). The output is the I output, bbi_p - bbi_n.
   3. Noise sources ahead of the quad (the 100 ohm source, the LNA, the gm
      pair with its degeneration and gate resistors, the bleed) reach the
      quad's inputs the same way at every phase, so their phase dependence is
@@ -27,7 +28,7 @@ Method
   4. The quad's flicker noise is a slow source that keeps its sign over the
      period, so its output amplitudes at the phases add with the signs of the
      transfer of a current across the device before squaring. The quad's
-     white noise, the load, the LO buffer and the bias give the mean of their
+     white noise, the load, the Q mixer and the bias give the mean of their
      densities over the phases, as a white source modulated by the switching
      does.
   5. nf_dsb_db is the total output density at 2 MHz over the part from the
@@ -37,6 +38,9 @@ Method
      from a 2.452 GHz input, to compare with the chain.
 
 Approximations
+  - The divider's own noise is left out of the estimate: with its latches
+    held at frozen levels its .noise says nothing of the jitter of a running
+    divider.
   - Quasi-static: the quad follows the LO with no delay of its own, and the
     gm drain does not dip at the crossings as it does in the transient. The
     estimated conversion gain is about 0.5 dB above the chain's.
@@ -82,14 +86,9 @@ DRIVE       = 0.5               # available voltage of the RF drive
 SWEEP_SLACK = 5e-3
 
 # held nodes: deck source, transient vector
-HELD = {
-    "vlo_p": "v(elo_p)",
-    "vlo_n": "v(elo_n)",
-    "vhold_in_p": "v(xdut.xlo.in_p)",
-    "vhold_in_n": "v(xdut.xlo.in_n)",
-    "vhold_lo_p": "v(xdut.lo_buf_p)",
-    "vhold_lo_n": "v(xdut.lo_buf_n)",
-}
+HELD = {"vlo_p": "v(elo_p)", "vlo_n": "v(elo_n)"}
+HELD |= {f"vhold_{node}": f"v(xdut.xdiv.{node})" for node in ("ck_p", "ck_n", "m_p", "m_n", "s_p", "s_n")}
+HELD |= {f"vhold_{node}": f"v(xdut.{node})" for node in ("loi_p", "loi_n", "loq_p", "loq_n")}
 
 # probe currents at baseband and near the LO
 BB_PROBES = ("itail", "iout", "iq1", "iq2", "iq3", "iq4")
@@ -100,13 +99,16 @@ GROUPS = {
     "source": r"^onoise_rrf_[pn]$",
     "lna_core": r"xdut\.xlna\.xcore\.",
     "lna": r"xdut\.xlna\.",
-    "gm": r"xdut\.xmix\.x(mg[pn]|rs[pn]|rg[pn])\.",
-    "bleed": r"xdut\.xmix\.xmb[pn]\.",
-    "quad": r"xdut\.xmix\.xmq[1-4]\.",
-    "load": r"xdut\.xmix\.xrl[pn]\.|^onoise_rbb$",
-    "lo": r"xdut\.xlo\.|^onoise_rlo_[pn]$",
+    "gm": r"xdut\.xmixi\.x(mg[pn]|rs[pn]|rg[pn])\.",
+    "bleed": r"xdut\.xmixi\.xmb[pn]\.",
+    "quad": r"xdut\.xmixi\.xmq[1-4]\.",
+    "load": r"xdut\.xmixi\.xrl[pn]\.|^onoise_rbbi$",
+    "q_path": r"xdut\.xmixq\.|^onoise_rbbq$",
+    "lo": r"^onoise_rlo_[pn]$",
+    "divider": r"xdut\.xdiv\.",
     "bias": r"xdut\.xbias\.",
 }
+LEFT_OUT = ("divider",)
 AHEAD = ("source", "lna_core", "lna", "gm", "bleed")
 
 
@@ -139,8 +141,8 @@ def probe(name, on):
 def transfer(name, sweep, file):
     lines = probe(name, True)
     lines += [sweep,
-              "let re = real(v(bb_p, bb_n))",
-              "let im = imag(v(bb_p, bb_n))",
+              "let re = real(v(bbi_p, bbi_n))",
+              "let im = imag(v(bbi_p, bbi_n))",
               f"wrdata {file} re im",
               "destroy"]
     return lines + probe(name, False)
@@ -164,7 +166,7 @@ def control(states, part):
                 lines += transfer(name, f"ac {near_lo}", f"rx_rf_{name}_{phase}.txt")
             continue
         for band, sweep in (("bb", baseband), ("rf", near_lo)):
-            lines += [f"noise v(bb_p, bb_n) vrf_p {sweep} 1",
+            lines += [f"noise v(bbi_p, bbi_n) vrf_p {sweep} 1",
                       "setplot previous",
                       f"wrdata rx_noise_{band}_{phase}.txt all",
                       "destroy all"]
@@ -257,8 +259,8 @@ def rx_noise_bench(corner):
         else:
             parts[label][0] += white.mean(axis=0)
             parts[label][1] += flicker.mean(axis=0)
-    white = sum(part[0] for part in parts.values())
-    flicker = sum(part[1] for part in parts.values())
+    white = sum(part[0] for label, part in parts.items() if label not in LEFT_OUT)
+    flicker = sum(part[1] for label, part in parts.items() if label not in LEFT_OUT)
     total = white + flicker
 
     # figures
@@ -276,7 +278,7 @@ def rx_noise_bench(corner):
         "switching_first": rx_noise.harmonic_ratio(rf["itail"][:, band], -1, PHASES)[0],
     }
     figures |= {f"share_{label}": (part[0][at] + part[1][at]) / total[at]
-                for label, part in parts.items() if label != "source"}
+                for label, part in parts.items() if label != "source" and label not in LEFT_OUT}
     return figures
 
 

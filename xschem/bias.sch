@@ -39,18 +39,18 @@ C {devices/lab_pin.sym} 20 -70 0 0 {name=l14 lab=pref}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l15 lab=pref}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l16 lab=vdd}
 T {2.5 uA a finger} -60 -50 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MPvg W=33 L=1 nf=33 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MPvg W=46 L=1 nf=46 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l18 lab=lna_vg}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l19 lab=pref}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l20 lab=vdd}
-T {82.5 uA: M1 at 2.5 mA a side, for gain over the drawn core's losses} 140 -50 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MPcas W=33 L=1 nf=33 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {115 uA: M1 at 3.5 mA a side, for gain into two mixers} 140 -50 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MPcas W=46 L=1 nf=46 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l22 lab=lna_vcas}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l23 lab=pref}
 C {devices/lab_pin.sym} 420 -100 0 0 {name=l24 lab=vdd}
-T {82.5 uA, as the M1 replica} 340 -50 0 0 0.3 0.3 {}
+T {115 uA, as the M1 replica} 340 -50 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MPmix W=15 L=1 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l26 lab=mix_vg}
