@@ -11,7 +11,7 @@ PYTHON  ?= python3
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all deps netlists model run sim figures plots crossings test signoff clean
+.PHONY: all deps netlists model model-params run sim figures plots crossings test signoff clean
 
 all: netlists layout extraction model
 
@@ -29,6 +29,12 @@ model: build/model/keitrimreceiver.osdi
 build/model/keitrimreceiver.osdi: model/keitrimreceiver.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+# the model's parameter sets, one file a corner, from a run that holds the
+# model bench at every corner
+RUN ?= build/signoff/keitrimreceiver
+model-params:
+	$(PYTHON) model/gather_params.py $(RUN) model/params $(CORNERS)
 
 # Python packages that the benches and tests import
 deps:

@@ -9,13 +9,13 @@ btank_p tank_p 0 v = {vdd} + v(envelope) * sin(2 * pi * frf * time)
 btank_n tank_n 0 v = {vdd} - v(envelope) * sin(2 * pi * frf * time)
 
 .options klu
-.save v(bb_p) v(bb_n)
+.save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p $&tstop 0 4p
-wrdata stepped v(bb_p) v(bb_n)
+wrdata stepped v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
 .endc
 .end

@@ -2,7 +2,8 @@
 # model.py    Verilog-A model against the transistor chain
 # ============================================================================
 """Characterises the model at the corner, compares its conversion gain with the transistor
-chain's, and gives its input 1 dB compression point, checked once on the transistors."""
+chain's, and gives its input 1 dB compression point, checked once on the transistors. Every gain
+here, of the transistors and of the model alike, is the lesser of the I and Q gains."""
 
 import numpy
 
@@ -91,6 +92,8 @@ def model(corner):
         "vlim_mv": 1e3 * limits.vlim,
         "pmix": limits.pmix,
         "mixer_gain_db": 20 * numpy.log10(mixer["gain"]),
+        "iq_gain_ratio": mixer["gq"],
+        "iq_phase_error_deg": mixer["phq_deg"],
         "pole_mhz": mixer["pole_hz"] / 1e6,
         "tank_centre_mhz": resonance.centre / 1e6,
         "tank_q": resonance.q,

@@ -18,7 +18,7 @@ from benches import common
 
 MODEL_LEVELS = ("spice/keitrimreceiver_model.spice",)
 
-RF, LO = 2.452e9, 2.432e9          # chain tone and LO of lo_running.sp
+RF, LO = 2.452e9, 2.432e9          # chain tone, and the LO of the divider (lo_running.sp runs at twice it)
 INTERMEDIATE = RF - LO
 WINDOW = (20e-9, 120e-9)           # whole IF periods, after the LO coupling has settled
 VTANK = 0.01                       # mixer drive per side, well inside its linear range
@@ -30,9 +30,15 @@ FIRST, SETTLE, RAMP = 20e-9, 8e-9, 1e-9
 STEP_WINDOW = 1 / INTERMEDIATE
 TAIL = 1e-9                        # run past the last window
 
-# fixed model parts: the tank coil only sets the impedance level, the LO
-# tanh is near a hard switch at the bench's LO swing
-MODEL_FIXED = {"m_lt": 0.85e-9, "m_vlo": 0.01, "m_rin": 100.0, "m_rlo": 1e3, "m_riref": 35e3}
+# fixed model parts: the tank coil only sets the impedance level, and the
+# divider's latches settle well within half a clock period. The quads
+# switch over a tenth of the latch swing (m_vlo), not less, because a
+# sharper switch falls between time steps and moves Q's phase by up to a
+# degree.
+MODEL_FIXED = {"m_lt": 0.85e-9, "m_rin": 100.0, "m_rlo": 1e3, "m_riref": 35e3,
+               "m_tlatch": 10e-12, "m_alatch": 3.0, "m_vclk": 0.05, "m_doff": 1e-3, "m_vlo": 0.1}
+
+PHASE_LIMIT_DEG = 45.0             # the model's phq range; beyond it Q does not lead I
 LNA_SWING = 2.0                    # the input pair's current swings from zero to twice its bias
 LNA_KNEE = 4.0
 SWITCH_GAIN = 2 / math.pi          # IF output of a hard-switched mixer per unit of tank voltage
@@ -76,28 +82,35 @@ def _impedance(table):
 
 
 def mixer(corner):
-    """Conversion gain, baseband port, common mode and offset of the mixer with its LO buffer and bias."""
+    """Conversion gain, baseband port, common mode and offset of the I mixer with the divider and bias,
+    and the Q mixer's gain ratio, phase error and offset against it."""
     common.ngspice(corner, "mixer_block", common.deck(corner, "benches/mixer_block.sp",
                                                        {"frf": RF, "vtank": VTANK}))
     loaded_r, loaded_c = _impedance(measure.read_table(corner.folder / "zout_loaded"))
     open_r, open_c = _impedance(measure.read_table(corner.folder / "zout_open"))
 
     table = measure.read_table(corner.folder / "mixer_tone")
-    time, positive, negative = table["time"], table["v(bb_p)"], table["v(bb_n)"]
-    baseband = measure.amplitude(time, positive - negative, INTERMEDIATE, *WINDOW)
-    gain = baseband / (2 * VTANK)
-    offset = measure.mean(time, positive - negative, *WINDOW)
-    common_mode = measure.mean(time, 0.5 * (positive + negative), *WINDOW)
+    time = table["time"]
+    inphase, quadrature = baseband(table, "i"), baseband(table, "q")
+    i_phasor, q_phasor = (measure.phasor(time, wave, INTERMEDIATE, *WINDOW) for wave in (inphase, quadrature))
+    gain_error_db, phase, _ = measure.iq_balance(i_phasor, q_phasor)
+    if abs(phase) > PHASE_LIMIT_DEG:
+        raise measure.MeasureError(f"Q leads I by {90 + phase:.1f} degrees at the IF, not about 90")
+    common_mode = measure.mean(time, 0.5 * (table["v(bbi_p)"] + table["v(bbi_n)"]), *WINDOW)
 
     # differential impedances; per side, R halves and C doubles
     loaded = loaded_r / abs(1 + 2j * math.pi * INTERMEDIATE * loaded_r * loaded_c)
+    gain = abs(i_phasor) / (2 * VTANK)
     return {
         "gain": gain,
         "gc": gain / (SWITCH_GAIN * loaded / 2),
+        "gq": 10 ** (gain_error_db / 20),
+        "phq_deg": phase,
         "rout": open_r / 2,
         "cout": 2 * open_c,
         "vdrop": corner.vdd - common_mode,
-        "ioff": -2 * offset / loaded_r,
+        "ioff": -2 * measure.mean(time, inphase, *WINDOW) / loaded_r,
+        "ioffq": -2 * measure.mean(time, quadrature, *WINDOW) / loaded_r,
         "pole_hz": 1 / (2 * math.pi * loaded_r * loaded_c),
     }
 
@@ -130,12 +143,25 @@ def pwl(points, name="venvelope", node="envelope"):
     return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6g} {v:.8g}" for t, v in points) + ")"
 
 
+def baseband(table, output):
+    """Differential baseband of output "i" or "q" from a table of the four baseband nodes."""
+    names = (f"v(bb{output}_p)", f"v(bb{output}_n)")
+    if any(name not in table for name in names):
+        raise measure.MeasureError(f"the table holds no {' or '.join(names)}")
+    return table[names[0]] - table[names[1]]
+
+
 def stepped_gains(path, steps, amplitude):
-    """Gain in dB at each step of a stepped run, baseband over the step's input amplitude."""
+    """Gain in dB at each step of a stepped run: the lesser of the I and Q basebands over the step's
+    input amplitude."""
     table = measure.drop_repeats(measure.read_table(path))
-    time, baseband = table["time"], table["v(bb_p)"] - table["v(bb_n)"]
-    return [measure.gain_db(measure.amplitude(time, baseband, INTERMEDIATE, *step.window), amplitude(step.level_dbm))
-            for step in steps]
+    time, inphase, quadrature = table["time"], baseband(table, "i"), baseband(table, "q")
+    gains = []
+    for step in steps:
+        lesser = min(measure.amplitude(time, inphase, INTERMEDIATE, *step.window),
+                     measure.amplitude(time, quadrature, INTERMEDIATE, *step.window))
+        gains.append(measure.gain_db(lesser, amplitude(step.level_dbm)))
+    return gains
 
 
 # ----------------------------------------------------------------------------
@@ -154,12 +180,15 @@ def parameters(lna_part, mixer_part, limits):
         "m_plna": limits.plna,
         "m_idd": lna_part["supply_current"],
         "m_gc": mixer_part["gc"],
+        "m_gq": mixer_part["gq"],
+        "m_phq": mixer_part["phq_deg"],
         "m_vlim": limits.vlim,
         "m_pmix": limits.pmix,
         "m_rout": mixer_part["rout"],
         "m_cout": mixer_part["cout"],
         "m_vdrop": mixer_part["vdrop"],
         "m_ioff": mixer_part["ioff"],
+        "m_ioffq": mixer_part["ioffq"],
     }
     return params
 

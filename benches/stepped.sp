@@ -11,13 +11,13 @@ brf_n erf_n 0 v = -v(envelope) * sin(2 * pi * frf * time)
 
 * KLU, as in the chain
 .options klu
-.save v(bb_p) v(bb_n)
+.save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p $&tstop 0 4p
-wrdata stepped v(bb_p) v(bb_n)
+wrdata stepped v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
 .endc
 .end

@@ -6,7 +6,7 @@
 
 vrf_p erf_p 0 sin(0 {vavail} {frf})
 vrf_n erf_n 0 sin(0 {-vavail} {frf})
-.save v(bb_p) v(bb_n)
+.save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
 
 .control
 set num_threads=1
@@ -16,7 +16,7 @@ foreach step 0 1 2 3 4 5 6 7
   alterparam code = $step
   reset
   tran 1p 120n 0 4p
-  wrdata trim_model_$step v(bb_p) v(bb_n)
+  wrdata trim_model_$step v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
   destroy
 end
 .endc

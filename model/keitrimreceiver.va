@@ -4,12 +4,15 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module keitrimreceiver_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, bb_p, bb_n, iref, code2, code1, code0);
-    inout vdd, vss, rf_p, rf_n, lo_p, lo_n, bb_p, bb_n, iref, code2, code1, code0;
-    electrical vdd, vss, rf_p, rf_n, lo_p, lo_n, bb_p, bb_n, iref, code2, code1, code0;
+module keitrimreceiver_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, bbi_p, bbi_n, bbq_p, bbq_n, iref, code2, code1, code0);
+    inout vdd, vss, rf_p, rf_n, lo_p, lo_n, bbi_p, bbi_n, bbq_p, bbq_n, iref, code2, code1, code0;
+    electrical vdd, vss, rf_p, rf_n, lo_p, lo_n, bbi_p, bbi_n, bbq_p, bbq_n, iref, code2, code1, code0;
 
     // tank voltage per side, and coil current per side (1 V stands for 1 A)
     electrical tank_p, tank_n, coil_p, coil_n;
+
+    // divider latch outputs, differential, in units of the latch swing
+    electrical master, slave;
 
     // LNA tank at each code: centre, loaded Q, and peak gain from the
     // available input voltage to the differential tank voltage
@@ -46,20 +49,37 @@ module keitrimreceiver_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, bb_p, bb_n, iref, co
     parameter real ilna = 2.5e-3  from (0:inf);
     parameter real plna = 4       from [1:inf);
 
-    // mixer: transconductance into the load, tank voltage at which it
-    // limits and the sharpness of that limit, and the LO voltage of its
-    // switching
+    // divider: latch time constant, small-signal gain of the tracking and
+    // holding pairs, and the clock voltage over which a latch changes phase
+    parameter real tlatch = 10e-12 from (0:inf);
+    parameter real alatch = 3      from (1:inf);
+    parameter real vclk   = 0.05   from (0:inf);
+
+    // The master's input carries this offset, in units of the latch swing.
+    // Two matched latches rest forever at their symmetric state, so without
+    // it the divider would never start in a transient.
+    parameter real doff   = 1e-3;
+
+    // mixers: transconductance into the load, tank voltage at which it
+    // limits and the sharpness of that limit, and the latch output at
+    // which the quads switch (in units of the latch swing)
     parameter real gc   = 5e-3   from (0:inf);
     parameter real vlim = 0.5    from (0:inf);
     parameter real pmix = 1.5    from [1:inf);
-    parameter real vlo  = 0.01   from (0:inf);
+    parameter real vlo  = 0.1    from (0:inf);
 
-    // baseband load per side, its drop from vdd, and the output offset as
-    // a differential current
+    // Q mixer against I: gain ratio and phase error at the IF, degrees,
+    // positive when Q leads I by more than 90 degrees
+    parameter real gq    = 1     from (0:inf);
+    parameter real phq   = 0     from (-45:45);
+
+    // baseband load per side, its drop from vdd, and each output's offset
+    // as a differential current
     parameter real rout  = 1.1e3   from (0:inf);
     parameter real cout  = 0.5e-12 from [0:inf);
     parameter real vdrop = 0.5;
     parameter real ioff  = 0;
+    parameter real ioffq = 0;
 
     // ports
     parameter real rin  = 100    from (0:inf);
@@ -67,7 +87,7 @@ module keitrimreceiver_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, bb_p, bb_n, iref, co
     parameter real riref = 35e3  from (0:inf);
     parameter real idd  = 9e-3   from [0:inf);
 
-    real code, f0, q, gpk, wt, rt, ct, gm, vin, ilna_out, vt, imix;
+    real code, f0, q, gpk, wt, rt, ct, gm, vin, ilna_out, clock, vt, loi, loq, imixi, imixq;
 
     // soft limit of x at +-limit; sharper as p grows, and near tanh at p = 1
     analog function real softlimit;
@@ -114,14 +134,35 @@ module keitrimreceiver_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, bb_p, bb_n, iref, co
         I(coil_p) <+ lt * ddt(V(coil_p)) - V(tank_p, vss);
         I(coil_n) <+ lt * ddt(V(coil_n)) - V(tank_n, vss);
 
-        // mixer: limited tank voltage times limited LO
+        // divider: the master tracks the inverted slave while the clock is
+        // high and holds while it is low; the slave tracks the master while
+        // the clock is low
+        clock = 0.5 * (1 + tanh(V(lo_p, lo_n) / vclk));
+        I(master) <+ V(master) + tlatch * ddt(V(master))
+                     - clock * tanh(alatch * (doff - V(slave)))
+                     - (1 - clock) * tanh(alatch * V(master));
+        I(slave)  <+ V(slave) + tlatch * ddt(V(slave))
+                     - (1 - clock) * tanh(alatch * V(master))
+                     - clock * tanh(alatch * V(slave));
+
+        // LO of each mixer: the master drives I, the slave, a quarter LO
+        // period later, drives Q, rotated by the phase error
+        loi = tanh(V(master) / vlo);
+        loq = cos(phq * `M_PI / 180) * tanh(V(slave) / vlo) - sin(phq * `M_PI / 180) * loi;
+
+        // mixers: limited tank voltage times the LO
         vt = V(tank_p, tank_n);
-        imix = gc * softlimit(vt, vlim, pmix) * tanh(V(lo_p, lo_n) / vlo);
+        imixi = gc * softlimit(vt, vlim, pmix) * loi;
+        imixq = gq * gc * softlimit(vt, vlim, pmix) * loq;
 
         // RC load per side, offset and signal as currents drawn from it
-        I(bb_p, vdd) <+ (V(bb_p, vdd) + vdrop) / rout;
-        I(bb_n, vdd) <+ (V(bb_n, vdd) + vdrop) / rout;
-        I(bb_p, vss) <+ cout * ddt(V(bb_p, vss)) + (ioff + imix) / 2;
-        I(bb_n, vss) <+ cout * ddt(V(bb_n, vss)) - (ioff + imix) / 2;
+        I(bbi_p, vdd) <+ (V(bbi_p, vdd) + vdrop) / rout;
+        I(bbi_n, vdd) <+ (V(bbi_n, vdd) + vdrop) / rout;
+        I(bbi_p, vss) <+ cout * ddt(V(bbi_p, vss)) + (ioff + imixi) / 2;
+        I(bbi_n, vss) <+ cout * ddt(V(bbi_n, vss)) - (ioff + imixi) / 2;
+        I(bbq_p, vdd) <+ (V(bbq_p, vdd) + vdrop) / rout;
+        I(bbq_n, vdd) <+ (V(bbq_n, vdd) + vdrop) / rout;
+        I(bbq_p, vss) <+ cout * ddt(V(bbq_p, vss)) + (ioffq + imixq) / 2;
+        I(bbq_n, vss) <+ cout * ddt(V(bbq_n, vss)) - (ioffq + imixq) / 2;
     end
 endmodule

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -238,3 +239,98 @@ def test_drop_repeats_garbled(table):
     from keitrim import measure
     with pytest.raises(MeasureError):
         measure.drop_repeats(table)
+
+
+# ----------------------------------------------------------------------------
+# Quadrature
+# ----------------------------------------------------------------------------
+
+IF_HZ = 20e6
+TIME = np.sort(np.concatenate((np.linspace(0, 130e-9, 9001), [33.3e-9, 71.7e-9])))
+
+
+def tone(amplitude, degrees, time=TIME):
+    return amplitude * np.cos(2 * np.pi * IF_HZ * time + np.radians(degrees))
+
+
+# ----------------------------------------------------------------------------
+# I and Q baseband files
+# ----------------------------------------------------------------------------
+
+def write_baseband(path, time, inphase, quadrature_phase, names=("bbi_p", "bbi_n", "bbq_p", "bbq_n"), common_mode=1.3):
+    columns = [time, common_mode + inphase / 2, common_mode - inphase / 2,
+               common_mode + quadrature_phase / 2, common_mode - quadrature_phase / 2]
+    header = "time " + " ".join(f"v({name})" for name in names)
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+
+
+def test_stepped_gain_is_the_lesser_of_i_and_q(tmp_path):
+    steps = model_fit.schedule([-40, -30], 20e-9, 8e-9, 50e-9)
+    time = np.linspace(0, steps[-1].window[1], 20001)
+    second = time >= steps[1].start + 4e-9
+    # I the smaller in the first step, Q in the second
+    inphase = np.where(second, 0.2, 0.01) * np.cos(2 * np.pi * IF_HZ * time)
+    quadrature_phase = np.where(second, 0.1, 0.02) * np.sin(2 * np.pi * IF_HZ * time)
+    write_baseband(tmp_path / "stepped", time, inphase, quadrature_phase)
+    gains = model_params.stepped_gains(tmp_path / "stepped", steps, lambda level: 10 ** (level / 20))
+    assert gains == pytest.approx([20 * math.log10(0.01 / 0.01), 20 * math.log10(0.1 / 10 ** -1.5)], abs=1e-3)
+
+
+def test_stepped_gain_needs_both_outputs(tmp_path):
+    steps = model_fit.schedule([-40], 20e-9, 8e-9, 50e-9)
+    time = np.linspace(0, 80e-9, 2001)
+    write_baseband(tmp_path / "stepped", time, tone(0.01, 0, time), tone(0.01, 90, time),
+                   names=("bbi_p", "bbi_n", "bb_p", "bb_n"))
+    with pytest.raises(MeasureError):
+        model_params.stepped_gains(tmp_path / "stepped", steps, lambda level: 10 ** (level / 20))
+
+
+class FakeCorner:
+    name, vdd, temp = "tt_27C_1v80", 1.8, 27.0
+    header = netlist = pathlib.Path("unused.spice")
+
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def mixer_files(folder, quadrature_degrees, ratio=0.95):
+    freq = np.geomspace(1e6, 1e9, 61)
+    for name, resistance in (("zout_loaded", 2.0e3), ("zout_open", 2.2e3)):
+        z = 1 / (1 / resistance + 2j * np.pi * freq * 1e-12)
+        np.savetxt(folder / name, np.column_stack((freq, z.real, z.imag)), header="freq zre zim", comments="")
+    time = np.linspace(0, 120e-9, 12001)
+    write_baseband(folder / "mixer_tone", time, 0.004 + tone(0.03, 10, time),
+                   -0.002 + tone(0.03 * ratio, 10 + quadrature_degrees, time), common_mode=1.25)
+
+
+@pytest.mark.parametrize("degrees", [92.0, 88.5])
+def test_mixer_reads_q_against_i(tmp_path, monkeypatch, degrees):
+    monkeypatch.setattr(model_params.common, "ngspice", lambda *arguments, **options: "")
+    mixer_files(tmp_path, degrees)
+    part = model_params.mixer(FakeCorner(tmp_path))
+    assert part["gq"] == pytest.approx(0.95, rel=1e-4)
+    assert part["phq_deg"] == pytest.approx(degrees - 90.0, abs=0.01)
+    assert part["gain"] == pytest.approx(0.03 / (2 * model_params.VTANK), rel=1e-4)
+    assert part["ioff"] == pytest.approx(-2 * 0.004 / 2.0e3, rel=1e-3)
+    assert part["ioffq"] == pytest.approx(2 * 0.002 / 2.0e3, rel=1e-3)
+    assert part["vdrop"] == pytest.approx(1.8 - 1.25, abs=1e-6)
+
+
+def test_mixer_refuses_q_lagging_i(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_params.common, "ngspice", lambda *arguments, **options: "")
+    mixer_files(tmp_path, -90.0)
+    with pytest.raises(MeasureError):
+        model_params.mixer(FakeCorner(tmp_path))
+
+
+def test_trim_reads_the_root_of_i_and_q_squared(tmp_path):
+    from benches import trim as trim_bench
+    time = np.linspace(0, 120e-9, 12001)
+    wave = lambda amplitude, degrees: amplitude * np.cos(2 * np.pi * 10e6 * time + np.radians(degrees))
+    write_baseband(tmp_path / "trim_model_0", time, wave(0.003, 0), wave(0.004, 90))
+    assert trim_bench.reading(tmp_path / "trim_model_0") == pytest.approx(0.005, rel=1e-4)
+    write_baseband(tmp_path / "trim_model_1", time, wave(0.004, 0), wave(0.003, 90))
+    assert trim_bench.reading(tmp_path / "trim_model_1") == pytest.approx(0.005, rel=1e-4)
+    write_baseband(tmp_path / "trim_model_2", time, wave(0.004, 0), wave(0.003, 90), names=("bb_p", "bb_n", "x", "y"))
+    with pytest.raises(MeasureError):
+        trim_bench.reading(tmp_path / "trim_model_2")
