@@ -17,6 +17,9 @@ brf_n erf_n 0 v = -v(envelope) * sin(2 * pi * frf * time)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Times are written to 12 digits: at the default 9, the femtosecond steps
+* after a breakpoint share one written time while the baseband slews.
+set numdgt=12
 tran 1p $&tstop 0 4p
 wrdata stepped v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
 .endc
