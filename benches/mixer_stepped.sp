@@ -9,7 +9,7 @@ btank_p tank_p 0 v = {vdd} + v(envelope) * sin(2 * pi * frf * time)
 btank_n tank_n 0 v = {vdd} - v(envelope) * sin(2 * pi * frf * time)
 
 .options klu
-.save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
+.save v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) v(lo_p) v(lo_n) v(xdiv.m_p) v(xdiv.m_n)
 
 .control
 set num_threads=1
@@ -17,5 +17,8 @@ set wr_singlescale
 set wr_vecnames
 tran 1p $&tstop 0 4p
 wrdata stepped v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
+let clock = v(lo_p) - v(lo_n)
+let master = v(xdiv.m_p) - v(xdiv.m_n)
+wrdata divider clock master
 .endc
 .end

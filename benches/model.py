@@ -16,15 +16,19 @@ PLAN = (-3.0, 0.0, 2.0)           # transistor levels about the estimated P1dB, 
 MORE = 2.0                        # each further level while the drop stays under 1.5 dB
 MAX_RUNS = 4
 SWEEP = [-50.0] + list(numpy.arange(-40.0, 0.01, 0.25))     # the model's swept levels, dBm
+DIVIDER_SAVE = ".save v(lo_p) v(lo_n) v(xdut.xdiv.m_p) v(xdut.xdiv.m_n)"
 
 
 def stepped(corner, name, levels, code, params=None):
-    """A stepped-level run of the transistors (or, with params, the model): gain at each level."""
+    """A stepped-level run of the transistors (or, with params, the model): gain at each level, and
+    for the transistors the time at which the divider first divided."""
     steps = model_fit.schedule(levels, model_params.FIRST, model_params.SETTLE, model_params.STEP_WINDOW)
     points = model_fit.envelope(steps, model_fit.dbm_amplitude, model_params.RAMP)
-    run = {"frf": model_params.RF, "tstop": steps[-1].window[1] + model_params.TAIL, "code": code}
+    run = {"frf": model_params.RF, "tstop": steps[-1].window[1] + model_params.TAIL, "code": code,
+           "divider": int(params is None)}
     extra = [model_params.pwl(points)]
     if params is None:
+        extra += [f".include {common.ROOT / 'benches' / 'divider_start.sp'}", DIVIDER_SAVE]
         text = common.deck(corner, "benches/stepped.sp", run, extra=extra)
         minutes = 60
     else:
@@ -32,7 +36,11 @@ def stepped(corner, name, levels, code, params=None):
         minutes = 10
     common.ngspice(corner, name, text, minutes=minutes)
     (corner.folder / "stepped").rename(corner.folder / name)
-    return model_params.stepped_gains(corner.folder / name, steps, model_fit.dbm_amplitude)
+    start = None
+    if params is None:
+        (corner.folder / "divider").rename(corner.folder / f"{name}_divider")
+        start = model_params.divider_start(corner.folder / f"{name}_divider", steps[0].window[0])
+    return model_params.stepped_gains(corner.folder / name, steps, model_fit.dbm_amplitude), start
 
 
 def model(corner):
@@ -43,13 +51,15 @@ def model(corner):
     tank_gain = model_fit.rlc_gain(resonance, model_params.RF)
 
     # level plan from the mixer alone
-    limits = model_params.lna_limits(lna, model_params.mixer_limit(corner))
+    mixer_limits, mixer_start = model_params.mixer_limit(corner)
+    limits = model_params.lna_limits(lna, mixer_limits)
     gm = model_params.transconductance(model_params.parameters(lna, mixer, limits), code)
     estimate = model_fit.p1db_estimate(gm, tank_gain, limits)
 
     # transistors, stepped until the gain has dropped 1.5 dB
     levels = [REFERENCE_DBM] + [round(max(estimate + offset, REFERENCE_DBM + 2), 2) for offset in PLAN]
-    gains = stepped(corner, "stepped_transistors_1", levels, code)
+    gains, start = stepped(corner, "stepped_transistors_1", levels, code)
+    starts = [mixer_start, start]
     for run in range(2, MAX_RUNS + 1):
         drops = gains[0] - numpy.array(gains)
         deep = drops >= model_fit.MIN_DROP_DB
@@ -61,7 +71,8 @@ def model(corner):
             more = [round(0.5 * (levels[first - 1] + levels[first]), 2)]
         else:
             more = [round(levels[-1] + MORE, 2), round(levels[-1] + 2 * MORE, 2)]
-        extra = stepped(corner, f"stepped_transistors_{run}", [REFERENCE_DBM] + more, code)
+        extra, start = stepped(corner, f"stepped_transistors_{run}", [REFERENCE_DBM] + more, code)
+        starts.append(start)
         order = numpy.argsort(levels + more)
         levels = list(numpy.array(levels + more)[order])
         gains = list(numpy.array(gains + extra[1:])[order])
@@ -73,13 +84,14 @@ def model(corner):
     # model: swept level at the trimmed code and the chain's tone
     params = model_params.parameters(lna, mixer, limits)
     model_params.write(corner.folder / "model_params.spice", params, corner)
-    model_gains = stepped(corner, "stepped_model", SWEEP, code, params)
+    model_gains, _ = stepped(corner, "stepped_model", SWEEP, code, params)
     p1db = model_fit.p1db(SWEEP, model_gains)
     model_gain = model_gains[SWEEP.index(REFERENCE_DBM)]
 
     # transistors once more, at the model's P1dB; the reference is the stepped
     # run's first window, which this run would repeat exactly
-    check = stepped(corner, "stepped_check", [round(p1db, 2)], code)
+    check, start = stepped(corner, "stepped_check", [round(p1db, 2)], code)
+    starts.append(start)
 
     figures = {
         "code": code,
@@ -89,6 +101,7 @@ def model(corner):
         "p1db_dbm": p1db,
         "p1db_estimate_dbm": estimate,
         "p1db_check_drop_db": gains[0] - check[0],
+        "divider_start_ns": 1e9 * max(starts),
         "vlim_mv": 1e3 * limits.vlim,
         "pmix": limits.pmix,
         "mixer_gain_db": 20 * numpy.log10(mixer["gain"]),

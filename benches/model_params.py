@@ -39,6 +39,7 @@ MODEL_FIXED = {"m_lt": 0.85e-9, "m_rin": 100.0, "m_rlo": 1e3, "m_riref": 35e3,
                "m_tlatch": 10e-12, "m_alatch": 3.0, "m_vclk": 0.05, "m_doff": 1e-3, "m_vlo": 0.1}
 
 PHASE_LIMIT_DEG = 45.0             # the model's phq range; beyond it Q does not lead I
+DIVIDER_SHARE = 0.5                # the divider's crossings are judged at this share of the master's peak
 LNA_SWING = 2.0                    # the input pair's current swings from zero to twice its bias
 LNA_KNEE = 4.0
 SWITCH_GAIN = 2 / math.pi          # IF output of a hard-switched mixer per unit of tank voltage
@@ -116,16 +117,19 @@ def mixer(corner):
 
 
 def mixer_limit(corner):
-    """Tank voltage at which the mixer alone limits, from a stepped tank tone: the level plan's estimate."""
+    """Tank voltage at which the mixer alone limits, from a stepped tank tone: the level plan's estimate,
+    and the time at which the divider first divided."""
     levels = [0.01, 0.1, 0.2, 0.3, 0.4, 0.5, 0.65, 0.8]      # differential tank amplitude, V
     decibels = [20 * math.log10(level) for level in levels]
     steps = model_fit.schedule(decibels, FIRST, SETTLE, STEP_WINDOW)
     points = model_fit.envelope(steps, lambda db: 0.5 * 10 ** (db / 20), RAMP)
     common.ngspice(corner, "mixer_stepped", common.deck(
         corner, "benches/mixer_stepped.sp", {"frf": RF, "tstop": steps[-1].window[1] + TAIL}, extra=[pwl(points)]))
+    start = divider_start(corner.folder / "divider", steps[0].window[0])
     gains = stepped_gains(corner.folder / "stepped", steps, lambda db: 10 ** (db / 20))
     drops = gains[0] - numpy.array(gains)
-    return model_fit.fit_limit(levels[1:], drops[1:], 1.0, 1.0, 1e9, LNA_KNEE, reference=levels[0], enough=0.0)
+    limits = model_fit.fit_limit(levels[1:], drops[1:], 1.0, 1.0, 1e9, LNA_KNEE, reference=levels[0], enough=0.0)
+    return limits, start
 
 
 def lna_limits(lna_part, mixer_limits=None):
@@ -141,6 +145,20 @@ def lna_limits(lna_part, mixer_limits=None):
 def pwl(points, name="venvelope", node="envelope"):
     """A PWL source line from (time, value) points."""
     return f"{name} {node} 0 pwl(" + " ".join(f"{t:.6g} {v:.8g}" for t, v in points) + ")"
+
+
+def divider_start(path, first_window):
+    """Time at which the divider first divides its clock correctly and keeps doing so, from a run's
+    clock and master; an error when that is not before the first window opens."""
+    table = measure.drop_repeats(measure.read_table(path))
+    if "clock" not in table or "master" not in table:
+        raise measure.MeasureError(f"{path} holds no clock or master")
+    master = table["master"]
+    start = measure.divides_from(table["time"], table["clock"], master, DIVIDER_SHARE * float(numpy.abs(master).max()))
+    if start >= first_window:
+        raise measure.MeasureError(f"the divider first divides at {start * 1e9:.3f} ns, after the first window "
+                                   f"opens at {first_window * 1e9:.3f} ns")
+    return start
 
 
 def baseband(table, output):

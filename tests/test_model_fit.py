@@ -334,3 +334,34 @@ def test_trim_reads_the_root_of_i_and_q_squared(tmp_path):
     write_baseband(tmp_path / "trim_model_2", time, wave(0.004, 0), wave(0.003, 90), names=("bb_p", "bb_n", "x", "y"))
     with pytest.raises(MeasureError):
         trim_bench.reading(tmp_path / "trim_model_2")
+
+
+# ----------------------------------------------------------------------------
+# Divider start
+# ----------------------------------------------------------------------------
+
+def divider_file(path, start, names=("clock", "master")):
+    time = np.linspace(0, 30e-9, 60001)
+    clock = 0.7 * np.sin(2 * np.pi * 4.864e9 * time)
+    # the master follows every second clock edge from start on, and is still before it
+    master = np.where(time >= start, 0.3 * np.sin(2 * np.pi * 2.432e9 * time), 1e-3)
+    np.savetxt(path, np.column_stack((time, clock, master)), header="time " + " ".join(names), comments="")
+
+
+@pytest.mark.parametrize("start", [2e-9, 6e-9])
+def test_divider_start_known(tmp_path, start):
+    divider_file(tmp_path / "divider", start)
+    assert model_params.divider_start(tmp_path / "divider", 20e-9) == pytest.approx(start, abs=0.25e-9)
+
+
+def test_divider_start_after_the_window_fails(tmp_path):
+    divider_file(tmp_path / "divider", 21e-9)
+    with pytest.raises(MeasureError):
+        model_params.divider_start(tmp_path / "divider", 20e-9)
+
+
+@pytest.mark.parametrize("start, names", [(40e-9, ("clock", "master")), (2e-9, ("clock", "slave"))])
+def test_divider_that_never_divides_fails(tmp_path, start, names):
+    divider_file(tmp_path / "divider", start, names)
+    with pytest.raises(MeasureError):
+        model_params.divider_start(tmp_path / "divider", 20e-9)
