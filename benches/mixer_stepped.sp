@@ -16,7 +16,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p $&tstop 0 4p
-wrdata stepped v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
+* differences only: the model's long sweep would write hundreds of megabytes
+let bbi = v(bbi_p) - v(bbi_n)
+let bbq = v(bbq_p) - v(bbq_n)
+wrdata stepped bbi bbq
 let clock = v(lo_p) - v(lo_n)
 let master = v(xdiv.m_p) - v(xdiv.m_n)
 wrdata divider clock master

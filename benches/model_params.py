@@ -162,7 +162,10 @@ def divider_start(path, first_window):
 
 
 def baseband(table, output):
-    """Differential baseband of output "i" or "q" from a table of the four baseband nodes."""
+    """Differential baseband of output "i" or "q": its own column (bbi, bbq) where the table holds one,
+    else the difference of its two nodes."""
+    if f"bb{output}" in table:
+        return table[f"bb{output}"]
     names = (f"v(bb{output}_p)", f"v(bb{output}_n)")
     if any(name not in table for name in names):
         raise measure.MeasureError(f"the table holds no {' or '.join(names)}")

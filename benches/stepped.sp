@@ -24,7 +24,10 @@ set wr_vecnames
 * after a breakpoint share one written time while the baseband slews.
 set numdgt=12
 tran 1p $&tstop 0 4p
-wrdata stepped v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n)
+* differences only: the model's long sweep would write hundreds of megabytes
+let bbi = v(bbi_p) - v(bbi_n)
+let bbq = v(bbq_p) - v(bbq_n)
+wrdata stepped bbi bbq
 if $&divider
   let clock = v(lo_p) - v(lo_n)
   let master = v(xdut.xdiv.m_p) - v(xdut.xdiv.m_n)

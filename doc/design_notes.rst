@@ -860,3 +860,135 @@ now. Every crossing holds the model's rows:
 The least P1dB is -19.66 dBm, against the specification's -25 dBm and the
 design target of -22 dBm; the largest gain error is 0.118 dB, against the
 design target of 0.5 dB.
+
+5 Quadrature path
+=================
+
+Hand runs named here were made in a folder outside the repository with
+the kit's models at the corner named; ``proto_*`` runs held bias, the
+divider and both mixers with the tank tone from the bench (10 mV a side
+at 2.452 GHz) and ideal load resistors in the latches, ``var_*`` runs were
+``signoff sim signoff/keitrimreceiver.toml chain`` on copies of the tree
+with one size changed, and ``split_*`` runs were 30 ns transients of the
+schematic macro at tt_27C_1v80 with each block on its own supply ammeter,
+averaged over 10 to 30 ns.
+
+5.1 Measured block currents
+---------------------------
+
+Before the divider was added, the blocks drew (run split_old) 4.37 mA in
+the LNA, 1.73 mA in the mixer, 3.06 mA in the LO buffer and 0.32 mA in
+bias, 9.49 mA in all, against 10.2 mA of design currents; the chain on the
+extracted core gave 9.37 mA. With the quadrature path (run split_new) the
+LNA draws 5.94 mA, each mixer 1.68 mA, the divider with its followers
+2.40 mA and bias 0.43 mA, 12.12 mA in all (21.8 mW), inside the 3.5 mA
+that the LO chain may take and near the 22 mW design target.
+
+5.2 Quad drive from the divider
+-------------------------------
+
+The divider's outputs, AC coupled straight to the quads, gave a near sine
+of 0.43 to 0.53 V pk-pk a side at ss_85C_1v62, and the mixer's gain from
+the tank fell from 5.59 dB with the old buffer (run proto_ref) to 3.71 to
+4.17 dB (runs proto_d1 and proto_d2). More latch current (1.5 mA, 500 to
+600 ohm) raised the swing to 0.59 to 0.67 V but brought back the dead
+time, 5.7 to 7.7 % (runs proto_e1, proto_e5), because a sine's slope at
+the crossing is what empties the quad pair (Design review, finding 36).
+Cause: a latch at 4.864 GHz never settles to a square wave, and an AC
+coupled complementary pair crosses at its midpoint.
+
+Fix: a source follower per output between each latch and its coupling
+capacitor. It rises with the latch but falls at its sink current over its
+load, so each phase stays high past the crossing (make-before-break). The
+sink current sets the trade: 0.25 mA gave 0 % at ss_85C_1v62 but 5.6 %
+at ff_n40C_1v98 (run var_B), 0.2 mA gave 0 % at both (run var_A) for
+0.45 dB less gain at ss_85C_1v62. The chain prints the crossing's height
+above the midpoint as ``lo_overlap_pct``.
+
+5.3 Gain at ss_85C_1v62
+-----------------------
+
+With the followers at 0.2 mA the chain gave 18.68 dB at ss_85C_1v62 with
+the LNA at its old current (first chain run of the quadrature path), of
+which about 1.1 dB went to the softer quad drive and the rest to the
+second mixer's load. The LNA's bias mirror was raised from 82.5 to 115 uA
+(M1 from 2.5 to about 3 mA a side on the schematic): 19.51 dB at
+ss_85C_1v62 and 21.5 mW at typical (run var_E); a latch tail of 1.2 mA
+added only 0.02 dB (run var_F). S11, noise figure and flatness stay met
+at every corner with the higher current (hand ``signoff sim`` runs of
+lna_match, lna_noise and lna_band: worst S11 -16.4 dB, NF 3.19 dB,
+flatness 1.27 dB).
+
+5.4 The second mixer's load on the tank
+---------------------------------------
+
+With the second mixer the tank centre of code 0 fell from 2695 to 2651 MHz
+at tt_27C_1v80 (tank bench on the project's extraction). Each mixer input
+is about 44 ohm in series with 139 fF a side, so the differential tank
+capacitance grew by about 70 fF. The two fixed MIMs were cut from 20.15 to
+19.7 um a side, in the schematic and the layout script, and code 0 came
+back to 2701 MHz with its margins of codes 0 and 7 within 16 MHz of the
+old ones at every corner. The core's own tank bench carries both mixers'
+inputs and the new bias point.
+
+5.5 Offset deck measures with a saved-vector list
+-------------------------------------------------
+
+The offset deck's ``.meas ... avg par('1000*(v(bbi_p)-v(bbi_n))')`` failed
+with "no such vector as v(pa_00)" once the deck saved only the nodes it
+needs: ngspice turns each ``par()`` into a hidden source that a ``.save``
+list leaves out, and ``v(a,b)`` failed the same way. The deck now takes
+the differences and the worse of I and Q in its control section and
+prints them with ``echo``.
+
+5.6 Clock bias replica tied to vss
+----------------------------------
+
+The first netlist of the bias block gave the clock-bias replica MRclk its
+gate on vss. Its gate label sat at a point where an existing label of the
+gm replica already stood, and xschem joins labels by position. The two
+new devices were moved clear of the others, and the netlist was read
+device by device.
+
+5.7 Receiver noise estimates with the divider's drive
+-----------------------------------------------------
+
+rx_noise at tt_27C_1v80 (hand ``signoff sim``) gave a DSB noise figure of
+8.16 dB and a flicker corner of 2.04 MHz, against 5.55 dB and 0.076 MHz
+with the old buffer, with the quad devices 54 % of the output noise at
+2 MHz. Cause: the followers' slow fall keeps both devices of a quad pair
+conducting for longer each cycle, and a quad pair's own noise reaches the
+output only while both conduct. The dead-time row and the gain rows were
+put first. Both rows are stretch rows of the specification and estimates;
+their figures at every corner are in the datasheet.
+
+5.8 Start of the divider in each bench
+--------------------------------------
+
+A divider whose latches are exactly matched starts from its metastable
+operating point, which a clock that is common mode to its data never
+leaves (Design review, findings 24 and 35). Every bench that holds the
+divider, except the start-up row's, gives the master a 20 uA differential
+pulse for 50 ps from 10 ps (``benches/divider_start.sp``, or the same line
+in ``benches/mixer_rig.sp``), prints when the divider first divides
+correctly (``measure.divides_from`` on the master's outputs against the
+bench LO) and refuses a run in which that is not before its window. The
+chain, the offset bench (through ``benches/divider_started.py``), the
+iq_mismatch bench, the model bench's transistor runs and rx_noise's LO
+run use this pulse; the divider bench's start-up row uses a seeded noise
+current instead. The divider divides from about 0.24 ns in every one of
+these runs.
+
+During that start the quads' gate bias settles through the output
+coupling (4.3 kohm and about 1 pF), so the gm devices' Vds - Vdsat over
+the whole run (``gm_sat_mv``) touches zero in the first nanoseconds
+(-1.4 mV at ss_85C_1v62); over the window it is 71 to 169 mV
+(``gm_sat_run_mv``).
+
+5.9 Size of the model's swept run
+---------------------------------
+
+With four baseband nodes written at 12 digits, the model's swept run
+wrote a 356 MB file, which took 3.4 GB of memory to read, and four such
+benches run at once in CI. The stepped runs now write the I and Q
+differences only.

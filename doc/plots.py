@@ -2,7 +2,8 @@
 # plots.py    the datasheet plots in doc/, drawn from the README's runs
 # ============================================================================
 """Draw doc/tank_codes.png, doc/s11_band.png, doc/lna_band.png, doc/compression.png and
-doc/chain_baseband.png.
+doc/chain_baseband.png, and from a whole sign-off's folder also
+doc/iq_phase_histogram.png and doc/divider_speed.png.
 
 Each plot is drawn from the run folders that `make figures` leaves in
 build/signoff/readme_BENCH_CORNER, or from a whole sign-off's folder
@@ -135,14 +136,33 @@ def chain_baseband():
     run = run_name("chain", "tt_27C_1v80")
     table = measure.read_table(run_file("chain", "tt_27C_1v80", "chain.txt"))
     time = table["time"]
-    baseband = table["v(bb_p)"] - table["v(bb_n)"]
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    axes.plot(time * 1e9, baseband * 1e3, linewidth=0.6)
+    for path in ("i", "q"):
+        baseband = table[f"v(bb{path}_p)"] - table[f"v(bb{path}_n)"]
+        axes.plot(time * 1e9, baseband * 1e3, linewidth=0.6, label=f"bb{path}_p - bb{path}_n")
     axes.axvline(20, color="k", linestyle=":", linewidth=1)
-    finish(figure, axes, "time (ns)", "bb_p - bb_n (mV)",
+    finish(figure, axes, "time (ns)", "baseband (mV)",
            "Whole receiver, -40 dBm at 2.452 GHz, LO 2.432 GHz, tt_27C_1v80;\n"
-           "dotted: start of the gain window",
-           "chain_baseband.png", [run])
+           "Q leads I by 90 degrees; dotted: start of the gain window",
+           "chain_baseband.png", [run], legend=dict(fontsize=7))
+
+
+def iq_phase_histogram():
+    if WHOLE is None:
+        raise SystemExit("plots: the I/Q histogram needs a whole run's folder")
+    folders = sorted((WHOLE / "spec" / "iq_mismatch").glob("tt_27C_1v80_sample_*"))
+    if len(folders) < 2:
+        raise SystemExit(f"plots: {len(folders)} iq_mismatch samples in {WHOLE}")
+    errors = [measure.read_values((folder / "post.log").read_text(), need=["phase_error_deg"])["phase_error_deg"]
+              for folder in folders]
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.hist(errors, bins=12, edgecolor="k", linewidth=0.5)
+    for limit in (-2, 2):
+        axes.axvline(limit, color="k", linestyle=":", linewidth=1)
+    finish(figure, axes, "phase error of Q against I less 90 degrees (deg)", "samples",
+           f"I/Q phase error of {len(errors)} mismatch samples, divider and mixers, tt_27C_1v80;\n"
+           "dotted: the 3-sigma bounds of the row",
+           "iq_phase_histogram.png", [f"{WHOLE.name}/spec/iq_mismatch/tt_27C_1v80_sample_1 to _{len(errors)}"])
 
 
 if __name__ == "__main__":
@@ -156,5 +176,6 @@ if __name__ == "__main__":
         lna_band()
         compression()
         chain_baseband()
+        iq_phase_histogram()
     except measure.MeasureError as error:
         raise SystemExit(f"plots: {error}") from None

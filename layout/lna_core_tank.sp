@@ -1,7 +1,7 @@
 * lna_core_tank.sp    tank centre of lna_core alone at the eight codes
 * ============================================================================
 * The core with its three coil pairs, biased at the typical operating point
-* of the bias block (lna_vg 0.774 V, lna_vcas 1.534 V, M1 at 2.5 mA). Each
+* of the bias block (lna_vg 0.799 V, lna_vcas 1.551 V, M1 at 3.0 mA). Each
 * tank node carries the I and Q mixers' inputs at 2.44 GHz (each 44 ohm in
 * series with 139 fF, from an AC run of the mixer at typical) and 40 fF of
 * routing, as in lna.spice.
@@ -11,8 +11,8 @@
 
 * supply, bias and code bits
 vdd     vdd   0  {vdd}
-vvg     vg    0  0.774
-vvcas   vcas  0  1.534
+vvg     vg    0  0.799
+vvcas   vcas  0  1.551
 vcode2  code2 0  {vdd*b2}
 vcode1  code1 0  {vdd*b1}
 vcode0  code0 0  {vdd*b0}

@@ -5,7 +5,7 @@ import pathlib
 import numpy
 import pytest
 
-from benches import chain, common, lna_noise
+from benches import chain, common, divider, lna_noise
 from keitrim import measure
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -166,3 +166,72 @@ def test_noise_figure_without_the_frequency_fails(tmp_path):
         lna_noise.noise_figure(path, {"source": r"^onoise_rrf_[pn]$"})
     with pytest.raises(measure.MeasureError):
         lna_noise.noise_figure(tmp_path / "missing.txt", {"source": r"^onoise_rrf_[pn]$"})
+
+
+# ----------------------------------------------------------------------------
+# divider
+# ----------------------------------------------------------------------------
+
+NOISE_FREQ = numpy.logspace(8, 11, 31)
+
+
+def noise_table(density):
+    return {"frequency": NOISE_FREQ, "inoise_spectrum": numpy.full(NOISE_FREQ.size, density)}
+
+
+def test_noise_sigma_of_a_flat_density():
+    tables = {"m": noise_table(1e-11), "s": noise_table(1e-11)}
+    assert divider.noise_sigma(tables) == pytest.approx(1e-11 / (2 * 10e-12) ** 0.5, rel=1e-9)
+
+
+def test_noise_sigma_takes_the_noisier_latch_in_either_order():
+    assert divider.noise_sigma({"m": noise_table(1e-11), "s": noise_table(3e-11)}) == pytest.approx(6.708e-6, rel=1e-3)
+    assert divider.noise_sigma({"m": noise_table(3e-11), "s": noise_table(1e-11)}) == pytest.approx(6.708e-6, rel=1e-3)
+
+
+def test_noise_sigma_averages_power_over_the_band_only():
+    table = noise_table(1e-11)
+    table["inoise_spectrum"] = numpy.where(NOISE_FREQ < 1e9 * (1 - 1e-6), 1e-9, table["inoise_spectrum"])
+    band = (NOISE_FREQ >= 1e9 * (1 - 1e-6)) & (NOISE_FREQ <= 1e10 * (1 + 1e-6))
+    table["inoise_spectrum"][numpy.flatnonzero(band)[0]] = 2e-11
+    expected = ((4e-22 + 1e-22 * (band.sum() - 1)) / band.sum()) ** 0.5 / (2 * 10e-12) ** 0.5
+    assert divider.noise_sigma({"m": table, "s": noise_table(1e-12)}) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("tables, says", [
+    ({"m": noise_table(1e-11)}, "two needed"),
+    ({"m": noise_table(1e-11), "s": noise_table(0.0)}, "not positive"),
+    ({"m": noise_table(1e-11), "s": {"frequency": NOISE_FREQ}}, "inoise_spectrum"),
+    ({"m": noise_table(1e-11), "s": {"frequency": NOISE_FREQ[:12], "inoise_spectrum": numpy.ones(12)}}, "points"),
+])
+def test_noise_sigma_of_bad_tables_fails(tables, says):
+    with pytest.raises(measure.MeasureError, match=says):
+        divider.noise_sigma(tables)
+
+
+PHASE_T = numpy.linspace(0.0, 8e-9, 16001)
+
+
+def lo_run(lag_degrees, gain=1.0):
+    omega = 2 * numpy.pi * divider.LO
+    return {"time": PHASE_T, "lo_i": 0.3 * numpy.tanh(4 * numpy.cos(omega * PHASE_T)),
+            "lo_q": gain * 0.3 * numpy.tanh(4 * numpy.cos(omega * PHASE_T - numpy.radians(lag_degrees)))}
+
+
+@pytest.mark.parametrize("lag, error", [(90.0, 0.0), (92.5, 2.5), (88.0, -2.0), (0.0, -90.0), (100.0, 10.0)])
+def test_phase_error_is_the_lag_of_q_less_90(lag, error):
+    assert divider.phase_error(lo_run(lag), 1e-9) == pytest.approx(error, abs=1e-6)
+
+
+@pytest.mark.parametrize("lag", [-90.0, 270.0])
+def test_phase_error_of_q_leading_reads_180(lag):
+    assert abs(divider.phase_error(lo_run(lag), 1e-9)) == pytest.approx(180.0, abs=1e-6)
+
+
+def test_phase_error_ignores_gain():
+    assert divider.phase_error(lo_run(91.0, gain=0.5), 1e-9) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_phase_window_past_the_run_fails():
+    with pytest.raises(measure.MeasureError, match="after the run"):
+        divider.phase_error(lo_run(90.0), 4e-9)

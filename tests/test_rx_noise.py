@@ -278,6 +278,8 @@ def test_transfer_without_imaginary_part_raises(tmp_path):
 def test_unknown_noise_source_raises():
     assert bench.group("onoise.m.xdut.xlna.xcore.xm1p.msky130_fd_pr__nfet_01v8") == "lna_core"
     assert bench.group("onoise_r.xdut.xlna.xlg_p.r1") == "lna"
-    assert bench.group("onoise.m.xdut.xmix.xmq3.msky130_fd_pr__nfet_01v8") == "quad"
+    assert bench.group("onoise.m.xdut.xmixi.xmq3.msky130_fd_pr__nfet_01v8") == "quad"
+    assert bench.group("onoise.m.xdut.xmixq.xmq3.msky130_fd_pr__nfet_01v8") == "q_path"
+    assert bench.group("onoise.m.xdut.xdiv.xmmt1.msky130_fd_pr__nfet_01v8_lvt") == "divider"
     with pytest.raises(common.BenchError, match="no group"):
-        bench.group("onoise.m.xdut.xmix.xmnew.msky130_fd_pr__nfet_01v8")
+        bench.group("onoise.m.xdut.xmixi.xmnew.msky130_fd_pr__nfet_01v8")

@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 220 -130 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l18 lab=lna_vg}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l19 lab=pref}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l20 lab=vdd}
-T {115 uA: M1 at 3.5 mA a side, for gain into two mixers} 140 -50 0 0 0.3 0.3 {}
+T {115 uA: M1 near 3 mA a side, for gain into two mixers} 140 -50 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MPcas W=46 L=1 nf=46 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 420 -70 0 0 {name=l22 lab=lna_vcas}
