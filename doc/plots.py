@@ -147,6 +147,33 @@ def chain_baseband():
            "chain_baseband.png", [run], legend=dict(fontsize=7))
 
 
+def divider_speed():
+    if WHOLE is None:
+        raise SystemExit("plots: the divider's sweep needs a whole run's folder")
+    corner = "ss_85C_1v62"
+    from benches import divider
+    swing, passes = [], []
+    for ghz in divider.SWEEP_GHZ:
+        table = measure.read_table(run_file("divider", corner, f"divider_sweep_{ghz:.2f}"))
+        late = table["time"] >= 0.5 * table["time"][-1]
+        swing.append(0.5 * (table["lo_i"][late].max() - table["lo_i"][late].min()))
+        try:
+            measure.divides_from(table["time"], table["clock"], table["lo_i"], divider.SWING)
+            passes.append(True)
+        except measure.MeasureError:
+            passes.append(False)
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    frequency, swing, passes = divider.SWEEP_GHZ, np.array(swing), np.array(passes)
+    axes.plot(frequency, swing * 1e3, color="C0", linewidth=1)
+    axes.plot(frequency[passes], swing[passes] * 1e3, "o", color="C0", markersize=4, label="divides by two")
+    axes.plot(frequency[~passes], swing[~passes] * 1e3, "x", color="C3", markersize=5, label="does not")
+    axes.axvline(6.5, color="k", linestyle=":", linewidth=1)
+    finish(figure, axes, "clock frequency (GHz)", "I quad-gate swing, differential peak (mV)",
+           f"Divider against its input frequency, {corner}, bench LO with 40 ps edges;\n"
+           "dotted: 6.5 GHz, the least highest frequency of the row",
+           "divider_speed.png", [run_name("divider", corner)], legend=dict(fontsize=7))
+
+
 def iq_phase_histogram():
     if WHOLE is None:
         raise SystemExit("plots: the I/Q histogram needs a whole run's folder")
@@ -177,5 +204,6 @@ if __name__ == "__main__":
         compression()
         chain_baseband()
         iq_phase_histogram()
+        divider_speed()
     except measure.MeasureError as error:
         raise SystemExit(f"plots: {error}") from None
