@@ -31,7 +31,7 @@ meas tran offset_q avg bbq from=10n to=30n
 let offset_i_mv = 1000 * offset_i
 let offset_q_mv = 1000 * offset_q
 * the worse of I and Q, with its sign
-let worse_i = abs(offset_i_mv) > abs(offset_q_mv)
+let worse_i = abs(offset_i_mv) gt abs(offset_q_mv)
 let offset_mv = worse_i * offset_i_mv + (1 - worse_i) * offset_q_mv
 echo offset_i_mv = $&offset_i_mv
 echo offset_q_mv = $&offset_q_mv

@@ -9,24 +9,29 @@ keitrimreceiver is a 2.4 GHz receive front end for SKY130, built from
 1.8 V devices, for a battery-powered sensor node. A differential cascode
 LNA with source-degeneration coils and a MIM gate-source capacitor drives
 an LC tank, whose 3-bit binary switched MIM bank is trimmed once per part.
-The tank drives a double-balanced Gilbert mixer, whose PMOS bleed sources
-take part of the transconductor current so that the switching quad carries
-less current and adds less flicker noise, into an RC load. A CML buffer
-drives the quad from the LO, and mirrors fed from one 20 uA reference bias
+The tank drives two double-balanced Gilbert mixers, I and Q, whose PMOS
+bleed sources take part of the transconductor current so that the
+switching quads carry less current and add less flicker noise, each into
+an RC load. A CML divide-by-two takes the LO at twice its frequency and
+drives the I quad from its master latch and the Q quad from its slave,
+through source followers, and mirrors fed from one 20 uA reference bias
 every block. The macro gives at least 18 dB of conversion voltage gain
-from the antenna balun to differential baseband, from 1.62 to 1.98 V and
-from -40 to 85 C.
+from the antenna balun to each differential baseband output, from 1.62 to
+1.98 V and from -40 to 85 C. For a tone above the LO the Q output leads
+the I output by 90 degrees, so a low-IF modem can reject the image 40 MHz
+below the wanted channel.
 
 The block diagram shows the signal path and the bias lines.
 
 .. code-block:: text
 
                  +---------------------------- lna ----------------------------+
-    rf_p, rf_n ->| lna_input --> Lg --> lna_core (M1, M2, Cex, tank + bank) --> |--> mixer --> bb_p, bb_n
-                 |               Ls (sources)      Ld (tank coils)   code2..0 |      ^
-                 +-------------------------------------------------------------+      |
-    lo_p, lo_n ------------------------------------------------> lo_buffer ----------+
-    iref --------> bias --> lna_vg, lna_vcas, mix_vg, mix_vbleed, lo_vtail, lo_vcm
+    rf_p, rf_n ->| lna_input --> Lg --> lna_core (M1, M2, Cex, tank + bank) --> |--+--> mixer (I) --> bbi_p, bbi_n
+                 |               Ls (sources)      Ld (tank coils)   code2..0 |  |         ^
+                 +-------------------------------------------------------------+  +--> mixer (Q) --> bbq_p, bbq_n
+                                                                                       ^    ^
+    lo_p, lo_n (2 x LO) ---------------------------------------------> lo_divider (master: I, slave: Q)
+    iref --------> bias --> lna_vg, lna_vcas, mix_vg, mix_vbleed, div_vtail, div_vclk, lo_vcm
 
 The LNA core is a drawn hard macro (section 8). The coils are outside it,
 as lumped models with a Q of 10, and the other blocks are schematics.
@@ -51,10 +56,15 @@ The macro has the ports below.
      - RF from the balun, 100 ohm differential, AC-coupled inside
    * - lo_p, lo_n
      - input
-     - LO, 50 ohm per side, AC-coupled inside
-   * - bb_p, bb_n
+     - twice the LO (4.864 GHz for a 2.432 GHz LO), 50 ohm per side,
+       AC-coupled inside
+   * - bbi_p, bbi_n
      - output
-     - baseband, for a load of 1 pF per side and 20 kohm differential
+     - I baseband, for a load of 1 pF per side and 20 kohm differential
+   * - bbq_p, bbq_n
+     - output
+     - Q baseband, loaded as the I output; Q leads I by 90 degrees for RF
+       above the LO
    * - iref
      - input
      - 20 uA into the macro
@@ -87,9 +97,10 @@ Every figure of section 4 holds over the conditions below.
      - 100 ohm differential, 2.400 to 2.4835 GHz
    * - LO drive
      - complementary trapezoids of 0.8 V peak-to-peak EMF per side
-       through 50 ohm, 40 ps edges, 2.432 GHz for a 2.452 GHz tone
-   * - Baseband load
-     - 1 pF per side and 20 kohm differential
+       through 50 ohm, 40 ps edges, 4.864 GHz (twice the 2.432 GHz LO)
+       for a 2.452 GHz tone
+   * - Baseband loads
+     - 1 pF per side and 20 kohm differential, on each of I and Q
 
 4 Electrical characteristics
 ============================
@@ -188,7 +199,7 @@ in its caption.
 
 The tank code is set once per part in production test, at 27 C and
 1.8 V. The tester applies a 2.442 GHz tone at -40 dBm available and the
-LO at 2.432 GHz, steps the eight codes, and reads the 10 MHz baseband
+LO at 2.432 GHz (4.864 GHz at lo_p and lo_n), steps the eight codes, and reads the 10 MHz baseband
 amplitude at each. ``keitrim.trim.run(read)`` calls ``read(code)`` for
 codes 0 to 7, so the tester's own function sets the code pins and returns
 the amplitude, and it returns the code with the largest amplitude (the
@@ -210,7 +221,9 @@ from the command line on eight amplitudes:
 It prints the code and the end flag on stdout and exits 0, or prints the
 error on stderr and exits 2; ``--help`` prints its usage on stdout.
 
-In sign-off the procedure reads the model's baseband amplitude at each
+The amplitude read at each code is the root of the sum of the squares of
+the I and Q 10 MHz amplitudes, which does not depend on the phase between
+them. In sign-off the procedure reads the model's amplitudes at each
 code, and the extracted LNA's AC gain at 2.442 GHz at the same corner
 judges its choice (row trim_accuracy).
 
@@ -222,27 +235,39 @@ with the macro's ports, for system simulation. OpenVAF compiles it
 (``make model`` writes ``build/model/keitrimreceiver.osdi``), and it uses
 only continuous-time constructs. The input is 100 ohm differential. The
 LNA is a transconductance into a parallel RLC tank per side, whose
-capacitance follows the code, with a soft current limit. The mixer
-multiplies the tank voltage, through a soft limit, by a near-hard tanh of
-the LO, into an RC load per side, and adds the output offset.
+capacitance follows the code, with a soft current limit. The divider is
+two first-order latches in a loop: each output tracks a tanh of its input
+while its clock phase is high and regenerates a tanh of itself while it is
+low, the two weighted by a tanh of the clock. The master carries an input
+offset of 0.001 of the latch swing (``doff``), without which the
+symmetric state would hold forever. Each mixer multiplies the tank
+voltage, through a soft limit, by a tanh of its latch's output, into an RC
+load per side, and adds its output offset. The Q mixer's LO is the
+slave's switching function rotated by the measured phase error ``phq``
+(cos(phq) times the slave's less sin(phq) times the master's), and its
+gain carries the measured Q/I gain ratio ``gq``.
 
 Its parameters are characterised at each corner by the model bench from
 block simulations of the transistors: the LNA's AC sweep at each code
 (tank centre, loaded Q and peak gain, fitted as a parallel RLC), M1's bias
-current, the mixer's conversion gain, output resistance and capacitance,
-common-mode level and offset, and the mixer's limit and knee fitted to a
-stepped-level transient of the transistor chain. The bench writes them
-for its corner to ``model_params.spice`` in its run folder
-(build/signoff/keitrimreceiver/spec/model/CORNER after a whole sign-off).
+current, the I and Q mixers' conversion gains, their ratio and phase
+error, the I output's resistance and capacitance, common-mode level and
+offsets, and the mixer's limit and knee fitted to a stepped-level
+transient of the transistor chain. The gain agreement and P1dB rows take
+the lesser of I and Q on the model and on the transistors alike. The
+bench writes the parameters for its corner to ``model_params.spice`` in
+its run folder, and ``make model-params RUN=build/signoff/keitrimreceiver``
+gathers a whole run's into ``model/params/CORNER.spice``, which are
+committed with the run named in their first lines.
 
 The model leaves out what the system figures do not need. Its tank is one
 resonance fitted within 3 dB of each code's peak, so its gain far from
 the centre is approximate; its LO port is a 1 kohm differential resistor
-rather than the buffer's input; its supply current is the operating
+rather than the divider's input; its supply current is the operating
 point's, held constant; and it makes no noise.
 
 A system designer loads the model in ngspice as follows, with the
-macro's port order.
+macro's port order and the parameter set of the wanted corner.
 
 .. code-block:: text
 
@@ -250,10 +275,9 @@ macro's port order.
     osdi build/model/keitrimreceiver.osdi
 
     * in the deck
-
-    .include model_params.spice
+    .include model/params/tt_27C_1v80.spice
     .include spice/keitrimreceiver_model.spice
-    xrx vdd 0 rf_p rf_n lo_p lo_n bb_p bb_n iref code2 code1 code0 keitrimreceiver
+    xrx vdd 0 rf_p rf_n lo_p lo_n bbi_p bbi_n bbq_p bbq_n iref code2 code1 code0 keitrimreceiver
 
 8 Layout
 ========

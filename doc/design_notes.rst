@@ -992,3 +992,14 @@ With four baseband nodes written at 12 digits, the model's swept run
 wrote a 356 MB file, which took 3.4 GB of memory to read, and four such
 benches run at once in CI. The stepped runs now write the I and Q
 differences only.
+
+5.10 Worse of the I and Q offsets
+---------------------------------
+
+The first whole run of the quadrature path (CI run of commit b721f5c)
+failed output_offset at -302 mV at 3 sigma, while each sample's I and Q
+offsets lay within 17 mV. Cause: the deck's ``let worse_i =
+abs(offset_i_mv) > abs(offset_q_mv)`` is a redirection in ngspice's
+control language, which wrote a file named ``abs(offset_q_mv)`` and left
+a wrong value. The deck now compares with ``gt``, checked by hand on
+unequal offsets in both orders and of both signs.

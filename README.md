@@ -1,24 +1,26 @@
 # keitrimreceiver
 
-keitrimreceiver is a hard-macro 2.4 GHz receive front end for a battery-powered sensor-node chip on SKY130, built from 1.8 V devices. A differential cascode LNA (source-degeneration coils, a MIM gate-source capacitor, an LC tank with a 3-bit binary switched MIM bank) drives a double-balanced Gilbert mixer with PMOS current bleeding and an RC load. A CML buffer drives the LO, and mirrors fed from a 20 uA reference bias every block. It gives at least 18 dB of conversion voltage gain from the antenna balun to differential baseband, from 1.62 to 1.98 V and from -40 to 85 C. Each part's tank code is set once by the trim procedure in `keitrim/`, which ships with the macro.
+keitrimreceiver is a hard-macro 2.4 GHz receive front end for a battery-powered sensor-node chip on SKY130, built from 1.8 V devices. A differential cascode LNA (source-degeneration coils, a MIM gate-source capacitor, an LC tank with a 3-bit binary switched MIM bank) drives two double-balanced Gilbert mixers, I and Q, each with PMOS current bleeding and an RC load. A CML divide-by-two takes the LO at twice its frequency and drives the I quad from its master latch and the Q quad from its slave, through source followers that keep each phase high past the crossing. Mirrors fed from a 20 uA reference bias every block. It gives at least 18 dB of conversion voltage gain from the antenna balun to each differential baseband output, from 1.62 to 1.98 V and from -40 to 85 C. For a tone above the LO the Q output leads the I output by 90 degrees. Each part's tank code is set once by the trim procedure in `keitrim/`, which ships with the macro.
 
 Every block is on transistors. The LNA core (lna_core) is drawn in Magic by `layout/lna_core.tcl`, and every row of the macro's configuration simulates it from the project's extraction with resistance and capacitance; the other blocks are simulated from their schematics with estimated wire loads. The project's extraction (`make extraction`, `layout/reduce_extraction.py`) starts from signoff's extraction of the core, which holds one device a finger, joins neighbouring fingers of one kind into one device, at most four a kind, and reduces each net's resistor network exactly to the remaining terminals, so the resistance between the core's two halves stays in. It holds 86 devices and 1,949 resistors against 312 and 11,267, and the core's own configuration holds its LNA gain and noise figure within 0.05 dB of signoff's full extraction at every corner. The Verilog-A model in `model/` is characterised from these transistors at every corner by the model bench, and the trim procedure runs on it in the trim bench. The datasheet is `doc/datasheet.rst`.
 
 ```
               +---------------------------- lna ----------------------------+
- rf_p, rf_n ->| lna_input --> Lg --> lna_core (M1, M2, Cex, tank + bank) --> |--> mixer --> bb_p, bb_n
-              |               Ls (sources)      Ld (tank coils)   code2..0 |      ^
-              +-------------------------------------------------------------+      |
- lo_p, lo_n ------------------------------------------------> lo_buffer ----------+
- iref --------> bias --> lna_vg, lna_vcas, mix_vg, mix_vbleed, lo_vtail, lo_vcm
+ rf_p, rf_n ->| lna_input --> Lg --> lna_core (M1, M2, Cex, tank + bank) --> |--+--> mixer (I) --> bbi_p, bbi_n
+              |               Ls (sources)      Ld (tank coils)   code2..0 |  |         ^
+              +-------------------------------------------------------------+  +--> mixer (Q) --> bbq_p, bbq_n
+                                                                                    ^    ^
+ lo_p, lo_n (2 x LO) -----------------------------------------------> lo_divider (master: I, slave: Q)
+ iref --------> bias --> lna_vg, lna_vcas, mix_vg, mix_vbleed, div_vtail, div_vclk, lo_vcm
 ```
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, one domain |
 | rf_p, rf_n | input | RF from the balun, 100 ohm differential, AC-coupled inside |
-| lo_p, lo_n | input | LO, 50 ohm per side, AC-coupled inside |
-| bb_p, bb_n | output | baseband, for a load of 1 pF per side and 20 kohm differential |
+| lo_p, lo_n | input | twice the LO (4.864 GHz for the 2.432 GHz LO), 50 ohm per side, AC-coupled inside |
+| bbi_p, bbi_n | output | I baseband, for a load of 1 pF per side and 20 kohm differential |
+| bbq_p, bbq_n | output | Q baseband, loaded as the I output; Q leads I by 90 degrees for RF above the LO |
 | iref | input | 20 uA into the macro |
 | code2, code1, code0 | input | tank code = 4 code2 + 2 code1 + code0, static CMOS levels; code 0 is the highest tank centre |
 
@@ -123,12 +125,12 @@ On a fresh machine, two commands do all the set-up and use. The first draws lna_
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: lna_core, lna_input, mixer, lo_buffer, bias |
+| `xschem/` | leaf cells: lna_core, lna_input, mixer, lo_divider, bias |
 | `layout/` | Magic script that draws lna_core, the reduction that makes the project's extraction of it, and the core's own tank bench |
 | `spice/` | coil model, the lna level, the top level keitrimreceiver, and the model in its place |
 | `benches/` | ngspice decks and their Python drivers, one bench per figure |
 | `keitrim/` | the trim procedure, the measurement code and the model's fits |
-| `model/` | the Verilog-A model of the macro |
+| `model/` | the Verilog-A model of the macro, its parameter sets at the four corners (`model/params/`) and their generator |
 | `tests/` | pytest tests of the trim procedure, the measurement code and the extraction's reduction |
 | `signoff/` | the locked limits, the signoff configurations and the pending list |
 | `design/` | design runs outside CI (`make crossings`) |
