@@ -34,7 +34,7 @@ build/model/keitrimreceiver.osdi: model/keitrimreceiver.va
 # model bench at every corner
 RUN ?= build/signoff/keitrimreceiver
 model-params:
-	$(PYTHON) model/gather_params.py $(RUN) model/params $(CORNERS)
+	$(PYTHON) model/gather_params.py $(RUN) model/params $(CORNERS) $(if $(NAME),--name "$(NAME)")
 
 # Python packages that the benches and tests import
 deps:

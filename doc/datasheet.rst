@@ -112,11 +112,12 @@ capacitors, for the least gain and the most noise (ss_85C_1v62); slow at
 (ss_n40C_1v62); fast at -40 C and 1.98 V with high passives, for the most
 gain (ff_n40C_1v98). The table gives each
 row's worst figure at each corner, from the whole sign-off run of commit
-58f26ce on a clean clone by .ci/run on 2026-12-23, whose run folders are
+177f78c on a clean clone by .ci/run on 2026-12-23, whose run folders are
 build/signoff/keitrimreceiver/spec/BENCH/CORNER. In every transistor
 figure the LNA core is simulated from the project's extraction with
 resistance and capacitance (section 8), and the other blocks from their
-schematics with estimated wire loads. A model figure comes from the Verilog-A model of section 7,
+schematics with estimated wire loads. A conversion gain is the lesser of
+the I and Q outputs', and the offset the worse of the two. A model figure comes from the Verilog-A model of section 7,
 characterised at that corner from the same transistors.
 
 .. include:: characteristics.rst
@@ -147,36 +148,112 @@ limit and knee fitted at each corner.
      - Mixer knee
    * - tt_27C_1v80
      - 3
-     - 22.82
-     - 22.84
-     - -16.70
-     - 0.963
-     - 494
-     - 1.5
+     - 22.58
+     - 22.62
+     - -20.03
+     - 0.973
+     - 420
+     - 1.3
    * - ss_85C_1v62
      - 5
-     - 20.22
-     - 20.21
-     - -15.99
-     - 0.974
-     - 466
-     - 1.4
+     - 19.51
+     - 19.52
+     - -19.81
+     - 1.014
+     - 387
+     - 1.2
    * - ss_n40C_1v62
      - 1
-     - 23.32
-     - 23.40
-     - -18.40
-     - 1.031
-     - 396
-     - 1.6
+     - 23.20
+     - 23.31
+     - -20.16
+     - 0.932
+     - 454
+     - 1.2
    * - ff_n40C_1v98
      - 1
-     - 25.21
-     - 25.33
-     - -18.17
-     - 0.972
-     - 490
-     - 1.6
+     - 25.43
+     - 25.55
+     - -21.06
+     - 0.967
+     - 480
+     - 1.2
+
+The quadrature path's rows are the project's own. The table gives their
+figures at each corner from the same run; the mismatch rows run at
+typical on 30 fixed-seed samples of the schematic divider and mixers, with
+the tank tone from the bench, since the LNA is common to I and Q.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 13 13 13 13
+
+   * - Row
+     - Limit
+     - tt_27C_1v80
+     - ss_85C_1v62
+     - ss_n40C_1v62
+     - ff_n40C_1v98
+   * - image_rejection (dB)
+     - at least 30
+     - 64.6
+     - 71.0
+     - 61.7
+     - 64.2
+   * - iq_phase_error, Q against I less 90 (deg)
+     - -0.5 to 0.5
+     - -0.067
+     - -0.032
+     - -0.092
+     - -0.066
+   * - quad_dead_time (%)
+     - at most 2
+     - 0
+     - 0
+     - 0
+     - 0
+   * - divider_start, worst of four seeds (ns)
+     - at most 10
+     - 0.38
+     - 0.49
+     - 0.39
+     - 0.38
+   * - divider_input, divider_input_margin
+     - divides
+     - divides
+     - divides
+     - divides
+     - divides
+   * - divider_speed (GHz)
+     - at least 6.5 at ss_85C_1v62
+     - 10 or more
+     - 10 or more
+     - 10 or more
+     - 10 or more
+   * - iq_phase_mismatch, 3 sigma (deg)
+     - -2 to 2
+     - -1.90
+     -
+     -
+     -
+   * - iq_gain_mismatch, 3 sigma (dB)
+     - -0.3 to 0.3
+     - 0.250
+     -
+     -
+     -
+   * - iq_image_mismatch, least sample (dB)
+     - at least 30
+     - 38.0
+     -
+     -
+     -
+
+The divider's speed sweep stops at 10 GHz. Its tail current was set from
+the same sweep at ss_85C_1v62 with 0.3, 0.5, 0.7 and 1.0 mA a latch:
+6.0 GHz, 8.75 GHz and 10 GHz or more for the last two (design notes 5.11).
+The 1.0 mA tail is kept for the quad swing that the mixers need, not for
+speed.
 
 5 Typical curves
 ================
@@ -193,6 +270,10 @@ in its caption.
 .. image:: compression.png
 
 .. image:: chain_baseband.png
+
+.. image:: iq_phase_histogram.png
+
+.. image:: divider_speed.png
 
 6 Trim procedure
 ================
@@ -256,9 +337,11 @@ offsets, and the mixer's limit and knee fitted to a stepped-level
 transient of the transistor chain. The gain agreement and P1dB rows take
 the lesser of I and Q on the model and on the transistors alike. The
 bench writes the parameters for its corner to ``model_params.spice`` in
-its run folder, and ``make model-params RUN=build/signoff/keitrimreceiver``
-gathers a whole run's into ``model/params/CORNER.spice``, which are
-committed with the run named in their first lines.
+its run folder, and ``make model-params RUN=build/signoff/keitrimreceiver
+NAME="CI run of commit X"`` gathers a whole run's into
+``model/params/CORNER.spice``, which are committed with the run named in
+their first lines. The committed sets come from the CI run of commit
+177f78c.
 
 The model leaves out what the system figures do not need. Its tank is one
 resonance fitted within 3 dB of each code's peak, so its gain far from

@@ -1003,3 +1003,51 @@ abs(offset_i_mv) > abs(offset_q_mv)`` is a redirection in ngspice's
 control language, which wrote a file named ``abs(offset_q_mv)`` and left
 a wrong value. The deck now compares with ``gt``, checked by hand on
 unequal offsets in both orders and of both signs.
+
+5.11 Divider tail from its speed
+--------------------------------
+
+The divider bench's speed sweep (clock 4 to 10 GHz in 0.25 GHz steps, the
+bench LO's 40 ps edges kept) was run at ss_85C_1v62 with both latch tails
+and loads scaled together so that each latch still swings 0.8 V a side
+(``signoff sim ... divider`` on copies of the tree, runs tv_a to tv_d and
+the CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail a latch (mA)
+     - Load (ohm)
+     - Highest dividing clock (GHz)
+   * - 0.2
+     - 3,990
+     - none: the bench stopped, not dividing at 4 GHz
+   * - 0.3
+     - 2,660
+     - 6.0
+   * - 0.5
+     - 1,590
+     - 8.75
+   * - 0.7
+     - 1,130
+     - 10 or more
+   * - 1.0
+     - 800
+     - 10 or more
+
+0.5 mA would meet the 6.5 GHz row, but the followers then see a smaller,
+slower swing, and the quad drive, not the speed, sets the gain at
+ss_85C_1v62 (5.2, 5.3), so 1.0 mA a latch is kept. The 0.2 mA run was made
+before the start-up figure read a divider that never divides as the run's
+length, and its bench stopped instead of printing 0.
+
+5.12 Mixer gain with the divider's drive
+----------------------------------------
+
+The model bench's mixer figure (the I mixer alone with bias and the
+divider, tank to baseband) is 5.37 dB at tt_27C_1v80 and 3.81 dB at
+ss_85C_1v62 (CI run of commit b721f5c), against 6.59 and 5.59 dB with the
+old buffer. The chain's rows are met through the LNA's gain, but the
+drawn mixer's row of the architecture (at least 5.0 dB with the divider's
+drive) would miss at ss_85C_1v62 by about 1.2 dB; the drawn mixers and
+divider are not built yet and stand in ``signoff/pending``.

@@ -437,3 +437,108 @@ project's extraction (design notes, 1.14 and 3.8); "CI" is the whole
        12.6 and 11.1 %, which were read from a run on signoff's
        extraction by a method not recorded here. Open for the
        quadrature path's LO drive (2 % or less).
+
+Review of the quadrature plan, as built
+=======================================
+
+The quadrature path (Design review, findings 24, 26 to 29, 35 and 36)
+is built: lo_divider, a CML divide-by-two with source followers to the
+quads, and the mixer cell twice. "CI" is the whole ``.ci/run`` on a clean
+clone of commit 177f78c; hand runs are named in the design notes
+(section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 22 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 24
+     - A divider whose latches are exactly symmetric never starts in
+       simulation, and the model's latches share that equilibrium.
+     - serious
+     - The divider bench starts it from its symmetric operating point on a
+       seeded trrandom current at both latches' outputs, sized from a
+       .noise run of the latch outputs, and takes the worst of four seeds;
+       a log with "Transient op" is refused. The model's master carries an
+       input offset of 0.001 of its swing.
+     - Row divider_start (10 ns or less, every corner, CI); the model's
+       tests in tests/test_model.py (toggles within 1 ns, stays at zero
+       without the offset).
+     - Met (CI): the divider divides correctly from 0.38 to 0.49 ns at
+       the four corners; the model toggles within 0.1 ns.
+   * - 26
+     - The first I/Q power budget came to 23.5 mW, and the measured and
+       design currents disagreed.
+     - serious
+     - Each block's current measured first (design notes 5.1); the LO
+       chain is the divider and its followers only, 2.40 mA at typical.
+     - Row supply_power (CI); runs split_old and split_new.
+     - Met (CI): 21.51 mW at tt_27C_1v80, under the 22 mW target and
+       the specification's 24 mW.
+   * - 27
+     - A 3-sigma statistic on the image rejection fails designs that meet
+       2 degrees and 0.3 dB; thirty extracted chain runs would add about
+       11 minutes to CI.
+     - serious
+     - The iq_mismatch bench (bias, divider and both mixers on the
+       schematic, the tank tone from the bench) takes 30 fixed-seed
+       samples: the signed phase and gain errors at 3 sigma about their
+       means, and the image rejection in every sample.
+     - Rows iq_phase_mismatch, iq_gain_mismatch and iq_image_mismatch
+       (CI); tests of ``measure.iq_balance``.
+     - Met (CI): -1.90 to 1.83 degrees and -0.19 to 0.25 dB at 3 sigma about the means (sigma 0.62 degree and 0.073 dB); the least image
+       rejection of the 30 samples is 38.0 dB.
+   * - 28
+     - Q leads I for RF above the LO with the slave as LO_Q; the textbook
+       image-rejection formula is round-off for a balanced pair; rx_noise
+       must hold the divider's outputs and say that its noise is left
+       out.
+     - minor
+     - The chain's phase error is Q against I less 90 degrees, so a
+       swapped sign reads near 180; the image rejection is taken with
+       sin^2(e/2) and held within 100 dB; rx_noise holds the divider's
+       clock gates, latch outputs and the quad gates, and leaves out the
+       divider's noise (its docstring says so).
+     - Rows image_rejection and iq_phase_error at every corner (CI);
+       tests of ``measure.iq_balance`` with a swapped sign.
+     - Met (CI): phase error -0.03 to -0.09 degrees, image rejection
+       61.7 dB or more at the four corners.
+   * - 29
+     - Each quad pair carried under a quarter of its mean current for 8 to
+       13 % of the time, at every LO edge.
+     - serious for the quadrature path
+     - The followers rise with the latches and fall at 0.2 mA, so each
+       phase stays high past the crossing (design notes 5.2).
+     - Row quad_dead_time, 2 % or less at every corner (CI); the chain
+       prints the crossing's height as lo_overlap_pct.
+     - Met (CI): 0 % at the four corners, with the crossing 1.1 to 7.7 %
+       of the swing above its midpoint.
+   * - 35
+     - The chain and the other benches that hold the divider also start
+       from its symmetric operating point, where nothing controls the
+       start.
+     - serious
+     - Every such bench gives the master a 20 uA differential pulse for
+       50 ps, prints when the divider first divides correctly and refuses
+       a run in which that is not before its window (design notes 5.8).
+     - chain, offset, iq_mismatch, model and rx_noise (CI);
+       ``measure.divides_from`` tests.
+     - Met (CI): the divider divides from 0.23 to 0.25 ns in each of
+       these runs.
+   * - 36
+     - A gentler edge at today's swing does not reach the 2 % dead time;
+       only a small swing or make-before-break does.
+     - serious for the quadrature path's LO chain
+     - Make-before-break from the followers' slow fall; the sink current
+       set against dead time at ff_n40C_1v98 and gain at ss_85C_1v62.
+     - Row quad_dead_time (CI); runs var_A and var_B.
+     - Met (CI). The softer drive costs the mixer about 1.1 dB at
+       ss_85C_1v62, which the LNA's higher current makes up, and raises
+       the quads' share of the output noise, so the stretch rows of the
+       receiver's noise estimate are missed and listed in
+       ``signoff/pending``.

@@ -76,3 +76,16 @@ def test_command_exit_codes(tmp_path):
     failed = subprocess.run(command + ["tt_27C_1v80", "ss_n40C_1v62"], capture_output=True, text=True)
     assert failed.returncode == 1 and "ss_n40C_1v62" in failed.stderr
     assert subprocess.run(command, capture_output=True).returncode == 2
+
+
+def test_run_name_heads_each_file(tmp_path):
+    run = make_run(tmp_path / "run", ["tt_27C_1v80"])
+    done = subprocess.run([sys.executable, str(SCRIPT), str(run), str(tmp_path / "params"), "tt_27C_1v80",
+                           "--name", "CI run of commit abc1234"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    head = (tmp_path / "params" / "tt_27C_1v80.spice").read_text().splitlines()[:4]
+    assert head[3] == "* Run: CI run of commit abc1234."
+    missing = subprocess.run([sys.executable, str(SCRIPT), str(run), str(tmp_path / "other"), "tt_27C_1v80", "--name"],
+                             capture_output=True, text=True)
+    assert missing.returncode == 2
+    assert not (tmp_path / "other").exists()

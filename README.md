@@ -26,64 +26,80 @@ Every block is on transistors. The LNA core (lna_core) is drawn in Magic by `lay
 
 ## Results
 
-Each figure below is the worst over the corners that its row runs at, from CI's whole run of `signoff run signoff/keitrimreceiver.toml` on a clean clone of commit 58f26ce on 2026-12-23 (`.ci/run`), whose run folders are build/signoff/keitrimreceiver/spec/BENCH/CORNER. In that run lna_core is the project's extraction and the other four blocks are schematics; the column Source says so for each row. The datasheet (`doc/datasheet.rst`, section 4) gives every row at every corner from the same run.
+Each figure below is the worst over the corners that its row runs at, from CI's whole run of `signoff run signoff/keitrimreceiver.toml` on a clean clone of commit 177f78c on 2026-12-23 (`.ci/run`), whose run folders are build/signoff/keitrimreceiver/spec/BENCH/CORNER. In that run lna_core is the project's extraction and the other four blocks (lna_input, mixer, lo_divider, bias) are schematics; the column Source says so for each row. The conversion gain is the lesser of the I and Q outputs. The datasheet (`doc/datasheet.rst`, section 4) gives every row at every corner from the same run.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| conversion_gain_typical | at least 18 dB | 22.82 dB | tt_27C_1v80 | project's extraction |
-| conversion_gain | at least 18 dB | 20.22 dB | ss_85C_1v62 | project's extraction |
-| lna_noise_figure | at most 4.5 dB | 3.49 dB | ss_85C_1v62 | project's extraction |
-| input_match | at most -8 dB | -15.69 dB | ss_n40C_1v62 | project's extraction |
-| lna_flatness | at most 2.5 dB | 1.08 dB | ff_n40C_1v98 at -40 C, 1.98 V | project's extraction |
-| tank_monotonic | at least 1 MHz | 49.7 MHz | ss_n40C_1v62 | project's extraction |
+| conversion_gain_typical | at least 18 dB | 22.57 dB | tt_27C_1v80 | project's extraction |
+| conversion_gain | at least 18 dB | 19.51 dB | ss_85C_1v62 | project's extraction |
+| lna_noise_figure | at most 4.5 dB | 3.19 dB | ss_85C_1v62 | project's extraction |
+| input_match | at most -8 dB | -16.43 dB | ff_n40C_1v98 | project's extraction |
+| lna_flatness | at most 2.5 dB | 1.27 dB | ff_n40C_1v98 at -40 C, 1.98 V | project's extraction |
+| tank_monotonic | at least 1 MHz | 50.1 MHz | ss_n40C_1v62 | project's extraction |
 | trim_accuracy | at most 0.3 dB | 0 dB (the procedure picks the best code at every corner) | every corner | trim procedure on the model, project's extraction's AC |
-| model_gain_agreement | at most 1 dB | 0.123 dB | ff_n40C_1v98 | model against project's extraction |
-| input_p1db | at least -25 dBm | -18.40 dBm | ss_n40C_1v62 | model |
-| output_offset | -50 to 50 mV, 3 sigma | 14.9 mV (mean -0.7 mV, sigma 4.7 mV, 30 samples) | tt_27C_1v80 | project's extraction |
-| supply_power | at most 24 mW | 16.87 mW | tt_27C_1v80 (the row's corner; 19.18 mW at ff_n40C_1v98) | project's extraction |
-| rx_noise_figure_dsb (stretch, estimate) | at most 8 dB | 7.29 dB | ss_85C_1v62 | project's extraction |
-| flicker_corner (stretch, estimate) | at most 1 MHz | 0.106 MHz | ss_85C_1v62 | project's extraction |
+| model_gain_agreement | at most 1 dB | 0.114 dB | ff_n40C_1v98 | model against project's extraction |
+| input_p1db | at least -25 dBm | -21.06 dBm | ff_n40C_1v98 | model |
+| output_offset (the worse of I and Q) | -50 to 50 mV, 3 sigma | -27.4 mV (mean -1.7 mV, sigma 8.6 mV, 30 samples) | tt_27C_1v80 | project's extraction |
+| supply_power | at most 24 mW | 21.51 mW | tt_27C_1v80 (the row's corner; 24.70 mW at ff_n40C_1v98) | project's extraction |
+| rx_noise_figure_dsb (stretch, estimate) | at most 8 dB | 10.96 dB, missed | ss_85C_1v62 | project's extraction |
+| flicker_corner (stretch, estimate) | at most 1 MHz | 3.27 MHz, missed | ss_85C_1v62 | project's extraction |
+
+The quadrature path's rows are the project's own, in the same configuration and run:
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| image_rejection | at least 30 dB | 61.7 dB | ss_n40C_1v62 | project's extraction |
+| iq_phase_error (Q against I less 90 degrees) | -0.5 to 0.5 deg | -0.092 deg | ss_n40C_1v62 | project's extraction |
+| quad_dead_time | at most 2 % | 0 % | every corner | project's extraction |
+| iq_phase_mismatch | -2 to 2 deg, 3 sigma | -1.90 deg (mean -0.03, sigma 0.62) | tt_27C_1v80, 30 samples | schematic divider and mixers |
+| iq_gain_mismatch | -0.3 to 0.3 dB, 3 sigma | 0.250 dB (mean 0.030, sigma 0.073) | tt_27C_1v80, 30 samples | schematic divider and mixers |
+| iq_image_mismatch | at least 30 dB in every sample | 38.0 dB (sample 15) | tt_27C_1v80, 30 samples | schematic divider and mixers |
+| divider_start | at most 10 ns | 0.49 ns | ss_85C_1v62 | schematic |
+| divider_input, divider_input_margin | divides with the bench LO and with its EMF 6 dB lower | divides | every corner | schematic |
+| divider_speed | at least 6.5 GHz | at least 10 GHz, the top of the sweep | ss_85C_1v62 | schematic |
 
 The figures at every corner, from the same run:
 
 | Figure | tt_27C_1v80 | ss_85C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 |
 |---|---|---|---|---|
-| chain gain_db | 22.82 | 20.22 | 23.32 | 25.20 |
-| chain power_mw | 16.87 | 14.39 | 13.55 | 19.18 |
+| chain gain_i_db | 22.57 | 19.51 | 23.20 | 25.44 |
+| chain gain_q_db | 22.57 | 19.51 | 23.20 | 25.43 |
+| chain lna_gain_db (into the two mixers) | 17.19 | 15.70 | 17.31 | 18.68 |
+| chain iq_gain_error_db | 0.0001 | -0.0008 | -0.0031 | -0.0038 |
+| chain iq_phase_error_deg | -0.067 | -0.032 | -0.092 | -0.066 |
+| chain image_rejection_db | 64.6 | 71.0 | 61.7 | 64.2 |
+| chain power_mw | 21.51 | 18.26 | 17.26 | 24.70 |
 | chain trimmed code | 3 | 5 | 1 | 1 |
-| chain quad_sat_run_mv (least quad Vds - Vdsat, LO running) | 443.0 | 421.9 | 208.4 | 482.9 |
-| chain gm_sat_run_mv (least gm Vds - Vdsat, LO running) | 223.9 | 157.3 | 248.1 | 298.4 |
-| chain m1_vds_mv (least M1 drain-source voltage) | 686.6 | 540.0 | 558.0 | 749.6 |
-| chain quad_dead_pct (share of the window with a quad pair under a quarter of its mean) | 9.94 | 8.05 | 13.39 | 11.69 |
-| lna_noise nf_db | 2.73 | 3.49 | 2.36 | 2.01 |
-| lna_match s11_db | -19.78 | -22.16 | -15.69 | -16.40 |
-| lna_match zin_re_min_ohm (0.1 to 20 GHz, codes 0 and 7) | 107.2 | 103.2 | 103.4 | 112.8 |
-| lna_match zout_re_min_ohm (tank, same sweep) | 0.216 | 0.226 | 0.211 | 0.207 |
-| lna_band flatness_db (worst of four supply and temperature points) | 0.48 | 0.51 | 0.99 | 1.08 |
-| tank min_step_mhz | 51.3 | 52.4 | 49.7 | 50.2 |
-| rx_noise nf_dsb_db (estimate, 32 LO phases) | 5.55 | 7.29 | 4.75 | 4.01 |
-| rx_noise flicker_corner_mhz (estimate) | 0.076 | 0.106 | 0.030 | 0.057 |
-| trim code (procedure on the model) | 3 | 5 | 1 | 1 |
-| model gain_error_db | 0.020 | 0.013 | 0.079 | 0.123 |
-| model p1db_dbm | -16.70 | -15.99 | -18.40 | -18.17 |
-| model p1db_check_drop_db (transistors at the model's P1dB) | 0.963 | 0.974 | 1.031 | 0.972 |
+| chain quad_dead_pct | 0 | 0 | 0 | 0 |
+| chain lo_overlap_pct (quad gates' crossing above their midpoint, share of the swing) | 4.8 | 7.7 | 1.1 | 3.8 |
+| chain divider_start_ns (the start pulse of every bench) | 0.24 | 0.24 | 0.25 | 0.24 |
+| chain quad_sat_run_mv (least quad Vds - Vdsat, LO running) | 630.1 | 588.1 | 412.9 | 680.9 |
+| chain gm_sat_run_mv (least gm Vds - Vdsat, LO running) | 115.3 | 71.5 | 125.6 | 169.3 |
+| chain m1_vds_mv (least M1 drain-source voltage) | 681.8 | 522.9 | 542.6 | 764.8 |
+| divider start_ns (seeded noise, worst of four seeds) | 0.38 | 0.49 | 0.39 | 0.38 |
+| divider self_oscillation_ghz (output, clock held still) | 4.11 | 4.27 | 3.88 | 4.05 |
+| divider phase_error_deg (its outputs at the LO, Q lagging I, less 90 degrees) | -0.16 | -0.20 | -0.13 | -0.14 |
+| lna_noise nf_db | 2.53 | 3.19 | 2.16 | 1.89 |
+| lna_match s11_db | -18.97 | -18.95 | -16.62 | -16.43 |
+| lna_match zin_re_min_ohm (0.1 to 20 GHz, codes 0 and 7) | 117.6 | 113.4 | 114.0 | 123.7 |
+| tank min_step_mhz | 51.5 | 52.3 | 50.1 | 50.6 |
+| tank margins of codes 0 and 7 to 2.442 GHz (MHz) | 258 / 210 | 383 / 88 | 135 / 323 | 142 / 322 |
+| rx_noise nf_dsb_db (estimate, 32 LO phases, I output) | 8.16 | 10.96 | 7.73 | 5.86 |
+| rx_noise flicker_corner_mhz (estimate) | 2.04 | 3.27 | 2.29 | 1.24 |
+| model gain_error_db | 0.041 | 0.011 | 0.105 | 0.114 |
+| model p1db_dbm | -20.03 | -19.81 | -20.16 | -21.06 |
+| model p1db_check_drop_db (transistors at the model's P1dB) | 0.973 | 1.014 | 0.932 | 0.967 |
+| model mixer_gain_db (I, tank to baseband, divider drive) | 5.37 | 3.81 | 5.87 | 6.72 |
 
-Each quad pair still carries under a quarter of its mean current for 8 to 13 % of the time, at every LO edge, because the quads' common source can't follow the LO edge (design notes, Quad pairs dead at every LO edge). The gain rows are met with it; the quadrature path's LO chain will be sized against this figure.
+For a tone above the LO the Q output leads the I output by 90 degrees; the chain's iq_phase_error_deg would read near 180 degrees with the sign swapped. The divider is driven straight from the bench LO through its input coupling, so no LO input stage is needed. Its followers keep each quad phase high past the crossing, which removes the dead time that the old LO buffer left at every LO edge (8 to 13 % of the time) for about 1.1 dB of mixer gain at ss_85C_1v62; the LNA's bias was raised (M1 near 3 mA a side) to make that up (design notes, section 5). The softer drive lets more of the quads' own noise through, so the receiver noise estimates miss their stretch rows; they stand in `signoff/pending`.
 
-The model's P1dB is checked once on the transistors: the transistor chain, run at that level, drops by p1db_check_drop_db, which the stretch row p1db_check records and a goal of the configuration holds between 0.5 and 1.5 dB.
+The rx_noise figures are estimates from .ac transfers and .noise densities at 32 frozen LO phases, with no mismatch and without the divider's own noise: ngspice has no periodic noise analysis. Their rows are stretch rows and gate nothing.
 
-The rx_noise figures are estimates from .ac transfers and .noise densities at 32 frozen LO phases, with no mismatch: ngspice has no periodic noise analysis. Their rows are stretch rows and gate nothing.
+The mixer's headroom cases that once failed are rows of `signoff/quad_headroom.toml`, run whole in CI with the schematic LNA core. Its figures, from the same CI run (build/signoff/quad_headroom):
 
-The mixer's headroom cases that once failed are rows of `signoff/quad_headroom.toml`, run whole in CI with the schematic LNA core, whose higher LNA gain makes the larger baseband swing. Its figures, from the same CI run (build/signoff/quad_headroom):
+QHTABLE
 
-| Row | Limit | Figure | Corner, tone |
-|---|---|---|---|
-| crossing_quad_margin | at least 0 mV | 72.4 mV (ss_85C_1v62_highrc) | ss and ff at 85 C, 1.62 V, high passives; -40 dBm |
-| crossing_gm_margin | at least 0 mV | 204.4 mV (ff_85C_1v62_highrc) | the same |
-| strong_quad_margin | at least 0 mV | 40.9 mV | ss_n40C_1v62, -25 dBm |
-| strong_gm_margin | at least 0 mV | 132.0 mV | the same |
-
-The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and the mixer's input as load, on signoff's full extraction: the least step of the tank centre between codes is 49.6 MHz (ss_n40C_1v62). Its extraction bench runs the LNA's gain at 2.442 GHz at every code and its noise figure at the trimmed code, with the coils, the mixer and the bias, on signoff's full extraction and on the project's, and two rows hold the differences within 0.05 dB at every corner: the largest are 0.0034 dB of gain (ss_n40C_1v62, code 3) and 0.0015 dB of noise figure (ss_85C_1v62), from the same CI run (build/signoff/lna_core). The core takes 14,269 um2. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS. Two planted circuit faults are run by the macro's configuration: the input DC blocks at a quarter of their capacitance (`tests/faults/input_dc_block.patch`) fail input_match, and the bleed replica drawn at half a finger, which doubles the bleed (`tests/faults/bleed_replica.patch`), moves the model's P1dB below -25 dBm and fails input_p1db.
+The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and both mixers' inputs as load, on signoff's full extraction: CORETANK. Its extraction bench runs the LNA's gain at 2.442 GHz at every code and its noise figure at the trimmed code, with the coils, both mixers and the bias, on signoff's full extraction and on the project's, and two rows hold the differences within 0.05 dB at every corner: EXTRACTION, from the same CI run (build/signoff/lna_core). The core takes 14,191 um2, with its fixed tank MIMs cut from 20.15 to 19.7 um a side for the second mixer's load. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS. Three planted circuit faults are run by the macro's configuration: the input DC blocks at a quarter of their capacitance (`tests/faults/input_dc_block.patch`) fail input_match; the bleed replica drawn at half a finger, which doubles the bleed (`tests/faults/bleed_replica.patch`), moves the model's P1dB below -25 dBm and fails input_p1db; and the slave latch's clock pair wired as the master's (`tests/faults/divider_slave_clock.patch`) stops the divider and fails divider_input.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
@@ -93,31 +109,28 @@ The picture is drawn from the GDS by `make layout-png` (`doc/layout_png.py`).
 ![S11 over the band](doc/s11_band.png)
 ![LNA gain over the band](doc/lna_band.png)
 ![Gain against input level](doc/compression.png)
-![Baseband of the whole receiver](doc/chain_baseband.png)
+![I and Q baseband of the whole receiver](doc/chain_baseband.png)
+![I/Q phase error of the mismatch samples](doc/iq_phase_histogram.png)
+![Divider against its input frequency](doc/divider_speed.png)
 
-The five plots are drawn by `doc/plots.py` from the same CI run (`python3 doc/plots.py build/signoff/keitrimreceiver`); each names its run folders.
+The seven plots are drawn by `doc/plots.py` from the same CI run (`python3 doc/plots.py build/signoff/keitrimreceiver`); each names its run folders.
 
 CI's time, as `.ci/run` printed it at the end of the same run on this machine's 8 cores:
 
-| Step | Wall (min) | CPU (min) |
-|---|---|---|
-| build | 0.2 | 0.3 |
-| tests | 0.5 | 0.5 |
-| signoff/keitrimreceiver.toml (spec 6.8 minutes, faults 6.1) | 12.8 | 71.8 |
-| signoff/lna_core.toml | 2.0 | 8.9 |
-| signoff/quad_headroom.toml | 0.3 | 0.8 |
-| whole run | 15.8 | 82.3 |
+CITABLE
 
-CI on a clean clone of commit ce55356, which only reads the noise figure through one function and adds two checks, gave the same figures to the digits shown, in 12.5 minutes and 64.9 CPU-minutes with fewer other runs sharing the machine. On a machine of 2 cores the larger CPU time is about 42 minutes. Most of it is the model bench (about 5.5 minutes a corner, run again at every corner by the model fault), rx_noise (1 to 2.3 minutes a corner), the chain (about 1.4 minutes a corner) and the 30 offset samples (about 23 s each); the design notes (CPU time of each bench) give each bench's time at one corner on signoff's extraction and on the project's.
+On a machine of 2 cores the CPU time is about CI2CORE minutes. Most of it is the model bench (about 6 minutes a corner, run again at every corner by the bleed fault), the chain (about 1.3 minutes a corner), rx_noise (about 0.9 minutes a corner), the 30 offset samples and the 30 I/Q mismatch samples (about 9 s each), and the divider bench (about 40 s a corner, run again at every corner by the divider fault).
 
-Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints. Every row of the specification is met at every locked corner; the list holds the quadrature path with its CML divide-by-two, which is not built yet, and its planted fault. The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction before the project's extraction was used; they were not run again.
+Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints: the two stretch rows of the receiver's noise estimate, missed since the divider drives the quads, and the drawn mixers and divider and the modes, which are not built yet. The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction of the single-path macro; they were not run again for the quadrature path.
 
 ## Set-up and use
 
-On a fresh machine, two commands do all the set-up and use. The first draws lna_core, extracts it, builds the project's extraction and simulates the whole receiver at typical, then prints its gain and power (79 s of wall time on a clean clone of commit 58f26ce on this machine, most of it the chain's transient); the second runs the tests.
+On a fresh machine, two commands do all the set-up and use. The first draws lna_core, extracts it, builds the project's extraction and simulates the whole receiver at typical, then prints its I and Q gains and power (94 s of wall time on a clean clone of commit 177f78c on this machine while CI ran beside it, most of it the chain's transient); the second runs the tests.
 
     make run
     make test
+
+A system designer loads the Verilog-A model without running any bench: `make model` compiles it, `osdi build/model/keitrimreceiver.osdi` goes in the deck's `.spiceinit`, and the deck includes a committed parameter set, `model/params/CORNER.spice` (from the CI run of commit 177f78c), then `spice/keitrimreceiver_model.spice`, and instantiates `keitrimreceiver` with the macro's ports (datasheet, section 7).
 
 `make test` needs Python with numpy and pytest (`.ci/run` installs them). `python3 -m keitrim.trim --help` gives the trim command's usage. `signoff` is a tool that the project needs: `signoff run signoff/keitrimreceiver.toml` judges every row of the specification at every corner, and `make sim BENCH=lna_match CORNER=ss_85C_1v62` runs one bench at one corner. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is in `signoff/pending`.
 
