@@ -97,9 +97,14 @@ The rx_noise figures are estimates from .ac transfers and .noise densities at 32
 
 The mixer's headroom cases that once failed are rows of `signoff/quad_headroom.toml`, run whole in CI with the schematic LNA core. Its figures, from the same CI run (build/signoff/quad_headroom):
 
-QHTABLE
+| Row | Limit | Figure | Corner, tone |
+|---|---|---|---|
+| crossing_quad_margin | at least 0 mV | 302.3 mV (ss_85C_1v62_highrc) | ss and ff at 85 C, 1.62 V, high passives; -40 dBm |
+| crossing_gm_margin | at least 0 mV | 92.3 mV (ss_85C_1v62_highrc) | the same |
+| strong_quad_margin | at least 0 mV | 261.8 mV | ss_n40C_1v62, -25 dBm |
+| strong_gm_margin | at least 0 mV | 38.0 mV | the same |
 
-The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and both mixers' inputs as load, on signoff's full extraction: CORETANK. Its extraction bench runs the LNA's gain at 2.442 GHz at every code and its noise figure at the trimmed code, with the coils, both mixers and the bias, on signoff's full extraction and on the project's, and two rows hold the differences within 0.05 dB at every corner: EXTRACTION, from the same CI run (build/signoff/lna_core). The core takes 14,191 um2, with its fixed tank MIMs cut from 20.15 to 19.7 um a side for the second mixer's load. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS. Three planted circuit faults are run by the macro's configuration: the input DC blocks at a quarter of their capacitance (`tests/faults/input_dc_block.patch`) fail input_match; the bleed replica drawn at half a finger, which doubles the bleed (`tests/faults/bleed_replica.patch`), moves the model's P1dB below -25 dBm and fails input_p1db; and the slave latch's clock pair wired as the master's (`tests/faults/divider_slave_clock.patch`) stops the divider and fails divider_input.
+The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and both mixers' inputs as load, on signoff's full extraction: the least step of the tank centre between codes is 50.0 MHz (ss_n40C_1v62). Its extraction bench runs the LNA's gain at 2.442 GHz at every code and its noise figure at the trimmed code, with the coils, both mixers and the bias, on signoff's full extraction and on the project's, and two rows hold the differences within 0.05 dB at every corner: the largest are 0.0024 dB of gain (ss_n40C_1v62) and 0.0013 dB of noise figure (ss_85C_1v62), from the same CI run (build/signoff/lna_core). The core takes 14,191 um2, with its fixed tank MIMs cut from 20.15 to 19.7 um a side for the second mixer's load. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS. Three planted circuit faults are run by the macro's configuration: the input DC blocks at a quarter of their capacitance (`tests/faults/input_dc_block.patch`) fail input_match; the bleed replica drawn at half a finger, which doubles the bleed (`tests/faults/bleed_replica.patch`), moves the model's P1dB below -25 dBm and fails input_p1db; and the slave latch's clock pair wired as the master's (`tests/faults/divider_slave_clock.patch`) stops the divider and fails divider_input.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
@@ -117,9 +122,18 @@ The seven plots are drawn by `doc/plots.py` from the same CI run (`python3 doc/p
 
 CI's time, as `.ci/run` printed it at the end of the same run on this machine's 8 cores:
 
-CITABLE
+| Step | Wall (min) | CPU (min) |
+|---|---|---|
+| build | 0.1 | 0.3 |
+| tests | 0.5 | 0.6 |
+| signoff/keitrimreceiver.toml | 20.3 | 84.9 |
+| signoff/lna_core.toml | 1.3 | 5.1 |
+| signoff/quad_headroom.toml | 0.4 | 1.1 |
+| whole run | 22.6 | 91.9 |
 
-On a machine of 2 cores the CPU time is about CI2CORE minutes. Most of it is the model bench (about 6 minutes a corner, run again at every corner by the bleed fault), the chain (about 1.3 minutes a corner), rx_noise (about 0.9 minutes a corner), the 30 offset samples and the 30 I/Q mismatch samples (about 9 s each), and the divider bench (about 40 s a corner, run again at every corner by the divider fault).
+All three configurations ended in SIGNOFF PASS and `.ci/run` exited 0.
+
+On a machine of 2 cores the CPU time is about 46 minutes. Most of it is the model bench (about 6 minutes a corner, run again at every corner by the bleed fault), the chain (about 1.3 minutes a corner), rx_noise (about 0.9 minutes a corner), the 30 offset samples and the 30 I/Q mismatch samples (about 9 s each), and the divider bench (about 40 s a corner, run again at every corner by the divider fault).
 
 Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints: the two stretch rows of the receiver's noise estimate, missed since the divider drives the quads, and the drawn mixers and divider and the modes, which are not built yet. The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction of the single-path macro; they were not run again for the quadrature path.
 
