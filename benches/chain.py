@@ -47,9 +47,6 @@ def available(prf):
     return (2 * 100 * 1e-3 * 10 ** (prf / 10)) ** 0.5
 
 
-DIVIDER_SWING = 0.1  # V, master output difference that counts as a toggle
-
-
 def chain(corner):
     prf, rf = setting("prf", PRF), setting("frf", RF)
     vavail = available(prf)
@@ -63,7 +60,7 @@ def chain(corner):
 
     # the divider must divide correctly before the window opens
     started = measure.divides_from(time, table["v(lo_p)"] - table["v(lo_n)"],
-                                   table["v(xdut.xdiv.m_p)"] - table["v(xdut.xdiv.m_n)"], DIVIDER_SWING)
+                                   table["v(xdut.xdiv.m_p)"] - table["v(xdut.xdiv.m_n)"], common.DIVIDER_SWING)
     if started > START:
         raise measure.MeasureError(f"the divider first divides correctly at {started * 1e9:.2f} ns, "
                                    f"after the window opens at {START * 1e9:.0f} ns")

@@ -24,6 +24,7 @@ LEVELS = ("spice/coil.spice", "spice/lna.spice", "spice/keitrimreceiver.spice")
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 TRIM_FREQ = 2.442e9
+DIVIDER_SWING = 0.1     # V, master output difference that counts as a toggle of the divider
 
 # ngspice output that voids a run
 FAILED = re.compile(r"(?im)^.*(error|could not find|singular matrix|timestep too small|"

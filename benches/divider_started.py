@@ -10,14 +10,15 @@ import sys
 
 from keitrim import measure
 
-SWING = 0.1         # V, master output difference that counts as a toggle
+from benches import common
+
 LATEST = 10e-9      # the offset window opens at 10 ns
 
 
 def started(folder):
     table = measure.read_table(pathlib.Path(folder) / "divider.txt")
     time = measure.divides_from(table["time"], table["v(lo_p)"] - table["v(lo_n)"],
-                                table["v(xdut.xdiv.m_p)"] - table["v(xdut.xdiv.m_n)"], SWING)
+                                table["v(xdut.xdiv.m_p)"] - table["v(xdut.xdiv.m_n)"], common.DIVIDER_SWING)
     if time > LATEST:
         raise measure.MeasureError(f"the divider first divides correctly at {time * 1e9:.2f} ns, "
                                    f"after {LATEST * 1e9:.0f} ns")

@@ -10,17 +10,18 @@ import sys
 
 from keitrim import measure
 
+from benches import common
+
 RF, LO = 2.452e9, 2.432e9        # the deck's tank tone and half the bench LO
 VTANK = 0.01                     # tank amplitude per side
 WINDOW = (20e-9, 70e-9)          # one IF period after the divider and couplings settle
-SWING = 0.1                      # V, master output difference that counts as a toggle
 
 
 def figures(folder):
     table = measure.read_table(pathlib.Path(folder) / "iq_mismatch.txt")
     time = table["time"]
     started = measure.divides_from(time, table["v(lo_p)"] - table["v(lo_n)"],
-                                   table["v(xdiv.m_p)"] - table["v(xdiv.m_n)"], SWING)
+                                   table["v(xdiv.m_p)"] - table["v(xdiv.m_n)"], common.DIVIDER_SWING)
     if started > WINDOW[0]:
         raise measure.MeasureError(f"the divider first divides correctly at {started * 1e9:.2f} ns, "
                                    f"after the window opens")
