@@ -81,7 +81,8 @@ clean:
 .PHONY: layout extraction layout-png
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/lna_core.gds
+DRAWN := lna_core mixer lo_divider
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # signoff's full extraction with resistance, then the project's: fingers of
 # one kind joined into four groups a kind, each net reduced exactly to its
@@ -92,11 +93,11 @@ build/layout/lna_core_pex.spice: build/layout/lna_core.gds build/xschem/lna_core
 	signoff extract signoff/lna_core.toml lna_core > build/layout/lna_core.extract.log 2>&1 || { cat build/layout/lna_core.extract.log; exit 1; }
 	$(PYTHON) layout/reduce_extraction.py build/extracted/lna_core.spice $@ > build/layout/lna_core_pex.log
 
-build/layout/lna_core.gds: layout/lna_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/lna_core.magic.log 2>&1
-	@grep -q '^wrote $@' $(@D)/lna_core.magic.log || { echo "magic wrote no $@ (see $(@D)/lna_core.magic.log)"; rm -f $@; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.magic.log 2>&1
+	@grep -q '^wrote $@' $(@D)/$*.magic.log || { echo "magic wrote no $@ (see $(@D)/$*.magic.log)"; rm -f $@; exit 1; }
 
-layout-png: build/layout/lna_core.gds
-	$(PYTHON_EXE) doc/layout_png.py $< doc/lna_core_layout.png
+layout-png: $(DRAWN:%=build/layout/%.gds)
+	@set -e; for c in $(DRAWN); do $(PYTHON_EXE) doc/layout_png.py build/layout/$$c.gds doc/$${c}_layout.png; done
