@@ -1,7 +1,7 @@
 # ============================================================================
-# iq_balance.py    I/Q figures of one iq_mismatch run
+# iq_balance.py    I/Q figures of one run of iq_tone.sp
 # ============================================================================
-"""Reads iq_mismatch.txt in the run folder and prints the I and Q gains from the tank, their gain and
+"""Reads iq_tone.txt in the run folder and prints the I and Q gains from the tank, their gain and
 phase errors and the image rejection at the IF, and the time at which the divider first divides."""
 
 import os
@@ -18,7 +18,7 @@ WINDOW = (20e-9, 70e-9)          # one IF period after the divider and couplings
 
 
 def figures(folder):
-    table = measure.read_table(pathlib.Path(folder) / "iq_mismatch.txt")
+    table = measure.read_table(pathlib.Path(folder) / "iq_tone.txt")
     time = table["time"]
     started = measure.divides_from(time, table["v(lo_p)"] - table["v(lo_n)"],
                                    table["v(xdiv.m_p)"] - table["v(xdiv.m_n)"], common.DIVIDER_SWING)
@@ -31,6 +31,7 @@ def figures(folder):
     return {
         "gain_i_db": measure.gain_db(abs(phasors["i"]), 2 * VTANK),
         "gain_q_db": measure.gain_db(abs(phasors["q"]), 2 * VTANK),
+        "gain_db": measure.gain_db(min(abs(phasors["i"]), abs(phasors["q"])), 2 * VTANK),
         "gain_error_db": gain_error,
         "phase_error_deg": phase_error,
         "image_rejection_db": rejection,
@@ -42,7 +43,7 @@ if __name__ == "__main__":
     try:
         values = figures(os.environ["SIGNOFF_DIR"])
     except (KeyError, measure.MeasureError) as error:
-        print(f"iq_mismatch: {error}", file=sys.stderr)
+        print(f"iq_balance: {error}", file=sys.stderr)
         sys.exit(1)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
