@@ -7,7 +7,7 @@ import os
 
 import numpy
 
-from keitrim import measure
+from keitrim import cells, measure
 
 from benches import common
 
@@ -47,13 +47,50 @@ def available(prf):
     return (2 * 100 * 1e-3 * 10 ** (prf / 10)) ** 0.5
 
 
+def mixer_probes(devices):
+    """Deck lines that save and combine the mixers' quad and gm vectors: the .save lines, the let lines
+    and the names to write. The quad current of each gm drain sums its pair's fingers; the margins take
+    one finger of each device, since the fingers of a device share their nets."""
+    roles = cells.mixer_roles(devices)
+    saves, lets, names = [], [], []
+    for path, mixer in (("i", "xdut.xmixi"), ("q", "xdut.xmixq")):
+        for side in ("p", "n"):
+            fingers = [device for device in roles["quad"] if cells.oriented(device)[2] == f"tail_{side}"]
+            name = f"quad_id_{path}{side}"
+            lets.append(f"let {name} = 0")
+            for device in fingers:
+                vector = cells.probe(mixer, device, "id")
+                saves.append(vector)
+                # a finger named source first carries its current the other way
+                lets.append(f"let {name} = {name} {'-' if cells.oriented(device)[3] else '+'} {vector}")
+            names.append(name)
+        for group in ("quad", "gm"):
+            for index, device in enumerate(cells.by_terminals(roles[group]), start=1):
+                vds, vdsat = (cells.probe(mixer, device, field) for field in ("vds", "vdsat"))
+                saves += [vds, vdsat]
+                sign = "-" if cells.oriented(device)[3] else ""
+                lets.append(f"let {group}_sat_{path}{index} = {sign}{vds} - {vdsat}")
+                names.append(f"{group}_sat_{path}{index}")
+    return [f".save {vector}" for vector in saves], lets, names
+
+
+def chain_deck(corner, params):
+    saves, lets, names = mixer_probes(cells.read(corner.netlist, "mixer"))
+    text = common.deck(corner, "benches/chain.sp", params, extra=saves)
+    for marker, lines in (("* mixer probes\n", "\n".join(lets) + "\n"), (" mixer_vectors\n", " " + " ".join(names) + "\n")):
+        if text.count(marker) != 1:
+            raise common.BenchError(f"chain.sp: the marker {marker.strip()} is not there once")
+        text = text.replace(marker, lines)
+    return text
+
+
 def chain(corner):
     prf, rf = setting("prf", PRF), setting("frf", RF)
     vavail = available(prf)
     intermediate = abs(rf - LO)
     chosen = common.trim_code(corner)
-    common.ngspice(corner, "chain", common.deck(corner, "benches/chain.sp",
-                                                {"code": chosen.code, "frf": rf, "vavail": vavail}), minutes=40)
+    common.ngspice(corner, "chain", chain_deck(corner, {"code": chosen.code, "frf": rf, "vavail": vavail}),
+                   minutes=40)
     table = measure.read_table(corner.folder / "chain.txt")
     time = table["time"]
     baseband = {"i": table["v(bbi_p)"] - table["v(bbi_n)"], "q": table["v(bbq_p)"] - table["v(bbq_n)"]}

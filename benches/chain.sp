@@ -21,67 +21,17 @@ vrf_n erf_n 0 sin(0 {-vavail} {frf})
 .save v(lo_p) v(lo_n) v(xdut.xdiv.m_p) v(xdut.xdiv.m_n)
 .save v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
 .save v(xdut.xlna.xcore.c_p) v(xdut.xlna.xcore.c_n) v(xdut.xlna.s_p) v(xdut.xlna.s_n)
-.save @m.xdut.xmixi.xmq1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xmixi.xmq1.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xmixi.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmixi.xmq2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xmixi.xmq2.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xmixi.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmixi.xmq3.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xmixi.xmq3.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xmixi.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmixi.xmq4.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xmixi.xmq4.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xmixi.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmixi.xmgp.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xmixi.xmgp.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xmixi.xmgp.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmixi.xmgn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xmixi.xmgn.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xmixi.xmgn.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmixq.xmq1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xmixq.xmq1.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xmixq.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmixq.xmq2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xmixq.xmq2.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xmixq.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmixq.xmq3.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xmixq.xmq3.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xmixq.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmixq.xmq4.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xmixq.xmq4.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xmixq.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmixq.xmgp.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xmixq.xmgp.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xmixq.xmgp.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xmixq.xmgn.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xmixq.xmgn.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xmixq.xmgn.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p 120n 0 4p
-* quad current per gm drain: the pair on each side, in each mixer
-let quad_id_ip = @m.xdut.xmixi.xmq1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmixi.xmq2.msky130_fd_pr__nfet_01v8[id]
-let quad_id_in = @m.xdut.xmixi.xmq3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmixi.xmq4.msky130_fd_pr__nfet_01v8[id]
-let quad_sat_i1 = @m.xdut.xmixi.xmq1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixi.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
-let quad_sat_i2 = @m.xdut.xmixi.xmq2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixi.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
-let quad_sat_i3 = @m.xdut.xmixi.xmq3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixi.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
-let quad_sat_i4 = @m.xdut.xmixi.xmq4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixi.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_sat_i1 = @m.xdut.xmixi.xmgp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixi.xmgp.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_sat_i2 = @m.xdut.xmixi.xmgn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixi.xmgn.msky130_fd_pr__nfet_01v8[vdsat]
-let quad_id_qp = @m.xdut.xmixq.xmq1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmixq.xmq2.msky130_fd_pr__nfet_01v8[id]
-let quad_id_qn = @m.xdut.xmixq.xmq3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmixq.xmq4.msky130_fd_pr__nfet_01v8[id]
-let quad_sat_q1 = @m.xdut.xmixq.xmq1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixq.xmq1.msky130_fd_pr__nfet_01v8[vdsat]
-let quad_sat_q2 = @m.xdut.xmixq.xmq2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixq.xmq2.msky130_fd_pr__nfet_01v8[vdsat]
-let quad_sat_q3 = @m.xdut.xmixq.xmq3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixq.xmq3.msky130_fd_pr__nfet_01v8[vdsat]
-let quad_sat_q4 = @m.xdut.xmixq.xmq4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixq.xmq4.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_sat_q1 = @m.xdut.xmixq.xmgp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixq.xmgp.msky130_fd_pr__nfet_01v8[vdsat]
-let gm_sat_q2 = @m.xdut.xmixq.xmgn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmixq.xmgn.msky130_fd_pr__nfet_01v8[vdsat]
+* quad currents and the gm and quad margins of both mixers, from the
+* netlist's devices (chain.py writes them in place of the marker)
+* mixer probes
 let m1_vds_1 = v(xdut.xlna.xcore.c_p) - v(xdut.xlna.s_p)
 let m1_vds_2 = v(xdut.xlna.xcore.c_n) - v(xdut.xlna.s_n)
-wrdata chain.txt v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) i(vdd) v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) v(xdut.xdiv.m_p) v(xdut.xdiv.m_n) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n) quad_id_ip quad_id_in quad_id_qp quad_id_qn gm_sat_i1 gm_sat_i2 gm_sat_q1 gm_sat_q2 quad_sat_i1 quad_sat_i2 quad_sat_i3 quad_sat_i4 quad_sat_q1 quad_sat_q2 quad_sat_q3 quad_sat_q4 m1_vds_1 m1_vds_2
+wrdata chain.txt v(bbi_p) v(bbi_n) v(bbq_p) v(bbq_n) i(vdd) v(xdut.tank_p) v(xdut.tank_n) v(lo_p) v(lo_n) v(xdut.xdiv.m_p) v(xdut.xdiv.m_n) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n) m1_vds_1 m1_vds_2 mixer_vectors
 .endc
 .end

@@ -63,7 +63,7 @@ import re
 
 import numpy
 
-from keitrim import measure, rx_noise
+from keitrim import cells, measure, rx_noise
 
 from benches import common
 
@@ -94,26 +94,47 @@ HELD |= {f"vhold_{node}": f"v(xdut.{node})" for node in ("loi_p", "loi_n", "loq_
 BB_PROBES = ("itail", "iout", "iq1", "iq2", "iq3", "iq4")
 RF_PROBES = ("vrf", "itail", "iout")
 
-# contributors, by instance path in the flattened netlist; the first match wins
+# contributors, by instance path in the flattened netlist; the first match wins.
+# The I mixer's own groups name its devices, which an extraction renumbers,
+# so they are filled in from the netlist (noise_groups).
 GROUPS = {
     "source": r"^onoise_rrf_[pn]$",
     "lna_core": r"xdut\.xlna\.xcore\.",
     "lna": r"xdut\.xlna\.",
-    "gm": r"xdut\.xmixi\.x(mg[pn]|rs[pn]|rg[pn])\.",
-    "bleed": r"xdut\.xmixi\.xmb[pn]\.",
-    "quad": r"xdut\.xmixi\.xmq[1-4]\.",
-    "load": r"xdut\.xmixi\.xrl[pn]\.|^onoise_rbbi$",
+    "gm": ("gm", "degeneration", "gate_bias"),
+    "bleed": ("bleed",),
+    "quad": ("quad",),
+    "load": ("load",),
+    "mixer_dummies": ("dummy",),
     "q_path": r"xdut\.xmixq\.|^onoise_rbbq$",
     "lo": r"^onoise_rlo_[pn]$",
     "divider": r"xdut\.xdiv\.",
     "bias": r"xdut\.xbias\.",
 }
+OUTSIDE = {"load": r"^onoise_rbbi$"}       # the I baseband load outside the macro
 LEFT_OUT = ("divider",)
 AHEAD = ("source", "lna_core", "lna", "gm", "bleed")
 
 
-def group(name):
-    for label, pattern in GROUPS.items():
+def noise_groups(devices):
+    """Patterns of every group, with the I mixer's devices by role; and each quad device's index."""
+    roles = cells.mixer_roles(devices)
+    patterns = {}
+    for label, entry in GROUPS.items():
+        if isinstance(entry, str):
+            patterns[label] = entry
+            continue
+        names = [re.escape(device.name) for role in entry for device in roles[role]]
+        alternatives = [rf"xdut\.xmixi\.({'|'.join(names)})\."] if names else []
+        if label in OUTSIDE:
+            alternatives.append(OUTSIDE[label])
+        patterns[label] = "|".join(alternatives) or r"(?!)"
+    quads = {device.name: cells.quad_index(device) for device in roles["quad"]}
+    return patterns, quads
+
+
+def group(name, patterns):
+    for label, pattern in patterns.items():
         if re.search(pattern, name, re.I):
             return label
     raise common.BenchError(f"noise source {name} belongs to no group")
@@ -242,9 +263,10 @@ def rx_noise_bench(corner):
 
     # output density of each group, white and flicker, at each baseband point
     leak = rx_noise.harmonic_ratio(bb["itail"], 0, PHASES)
+    patterns, quads = noise_groups(cells.read(corner.netlist, "mixer"))
     parts = {label: [numpy.zeros_like(bb_freq), numpy.zeros_like(bb_freq)] for label in GROUPS}
     for name in bb_white:
-        label = group(name)
+        label = group(name, patterns)
         white, flicker = bb_white[name], bb_flicker[name]
         if label in AHEAD:
             near = rx_noise.sideband_density(rf["itail"], rf["iout"], rf_white[name] + rf_flicker[name],
@@ -253,7 +275,7 @@ def rx_noise_bench(corner):
             parts[label][0] += leak * white.mean(axis=0) + sidebands
             parts[label][1] += leak * flicker.mean(axis=0)
         elif label == "quad":
-            device = re.search(r"xmq([1-4])\.", name)[1]
+            device = quads[re.search(r"xdut\.xmixi\.([^.]+)\.", name, re.I)[1].lower()]
             parts[label][0] += white.mean(axis=0)
             parts[label][1] += rx_noise.coherent_density(bb[f"iq{device}"], flicker, PHASES)
         else:

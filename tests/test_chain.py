@@ -1,10 +1,12 @@
 """Tests of the chain bench's input level: a 100 ohm source at a given available power."""
 
 import math
+from pathlib import Path
 
 import pytest
 
-from benches.chain import available
+from benches.chain import available, mixer_probes
+from keitrim import cells
 
 
 def test_minus_40_dbm_gives_4_47_mv_per_side():
@@ -24,3 +26,20 @@ def test_power_ratio_is_20_db_per_decade_of_voltage():
 def test_non_finite_power_raises(prf):
     with pytest.raises(ValueError):
         available(prf)
+
+
+# ----------------------------------------------------------------------------
+# mixer probes, on an extraction in miniature
+# ----------------------------------------------------------------------------
+def test_mixer_probes_sum_each_pair_with_turned_fingers_negated():
+    extracted = (Path(__file__).parent / "cases" / "mixer_extracted.spice").read_text()
+    saves, lets, names = mixer_probes(cells.instances(extracted, "mixer"))
+    pair = [line for line in lets if line.startswith("let quad_id_ip")]
+    assert pair[0] == "let quad_id_ip = 0"
+    assert "quad_id_ip - @m.xdut.xmixi.x0.msky130_fd_pr__nfet_01v8[id]" in pair[1] + pair[2] + pair[3]
+    assert "quad_id_ip + @m.xdut.xmixi.x1.msky130_fd_pr__nfet_01v8[id]" in pair[1] + pair[2] + pair[3]
+    assert len(pair) == 4
+    assert names[:2] == ["quad_id_ip", "quad_id_in"]
+    assert sum(name.startswith("quad_sat_q") for name in names) == 4
+    assert sum(name.startswith("gm_sat_i") for name in names) == 2
+    assert ".save @m.xdut.xmixq.x6.msky130_fd_pr__nfet_01v8[vdsat]" in saves

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from benches import common
+from keitrim import cells
 from benches import rx_noise as bench
 from keitrim.measure import MeasureError, read_table
 from keitrim.rx_noise import (
@@ -275,11 +276,30 @@ def test_transfer_without_imaginary_part_raises(tmp_path):
         bench.transfers(Folder(tmp_path), "bb", "itail")
 
 
+EXTRACTED_MIXER = CASES / "mixer_extracted.spice"
+
+
+def test_noise_groups_of_the_extracted_mixer_follow_its_nets():
+    patterns, quads = bench.noise_groups(cells.read(EXTRACTED_MIXER, "mixer"))
+    assert bench.group("onoise.m.xdut.xlna.xcore.x7.msky130_fd_pr__nfet_01v8", patterns) == "lna_core"
+    assert bench.group("onoise_r.xdut.xlna.xlg_p.r1", patterns) == "lna"
+    assert bench.group("onoise.m.xdut.xmixi.x0.msky130_fd_pr__nfet_01v8", patterns) == "quad"
+    assert bench.group("onoise.m.xdut.xmixi.x6.msky130_fd_pr__nfet_01v8", patterns) == "gm"
+    assert bench.group("onoise_r.xdut.xmixi.x13.r1", patterns) == "gm"
+    assert bench.group("onoise.m.xdut.xmixi.x8.msky130_fd_pr__pfet_01v8", patterns) == "bleed"
+    assert bench.group("onoise_r.xdut.xmixi.x12.r1", patterns) == "load"
+    assert bench.group("onoise_rbbi", patterns) == "load"
+    assert bench.group("onoise.m.xdut.xmixi.x5.msky130_fd_pr__nfet_01v8", patterns) == "mixer_dummies"
+    assert bench.group("onoise.m.xdut.xmixq.x0.msky130_fd_pr__nfet_01v8", patterns) == "q_path"
+    assert bench.group("onoise.m.xdut.xdiv.x3.msky130_fd_pr__nfet_01v8_lvt", patterns) == "divider"
+    assert quads == {"x0": 1, "x1": 1, "x2": 2, "x3": 3, "x4": 4}
+    # x1 is not x12's prefix
+    assert bench.group("onoise.m.xdut.xmixi.x1.msky130_fd_pr__nfet_01v8", patterns) == "quad"
+
+
 def test_unknown_noise_source_raises():
-    assert bench.group("onoise.m.xdut.xlna.xcore.xm1p.msky130_fd_pr__nfet_01v8") == "lna_core"
-    assert bench.group("onoise_r.xdut.xlna.xlg_p.r1") == "lna"
-    assert bench.group("onoise.m.xdut.xmixi.xmq3.msky130_fd_pr__nfet_01v8") == "quad"
-    assert bench.group("onoise.m.xdut.xmixq.xmq3.msky130_fd_pr__nfet_01v8") == "q_path"
-    assert bench.group("onoise.m.xdut.xdiv.xmmt1.msky130_fd_pr__nfet_01v8_lvt") == "divider"
+    text = EXTRACTED_MIXER.read_text()
+    patterns, _ = bench.noise_groups(cells.instances(text, "mixer"))
+    assert bench.group("onoise.m.xdut.xmixi.x3.msky130_fd_pr__nfet_01v8", patterns) == "quad"
     with pytest.raises(common.BenchError, match="no group"):
-        bench.group("onoise.m.xdut.xmixi.xmnew.msky130_fd_pr__nfet_01v8")
+        bench.group("onoise.m.xdut.xmixi.x99.msky130_fd_pr__nfet_01v8", patterns)
