@@ -1051,3 +1051,66 @@ old buffer. The chain's rows are met through the LNA's gain, but the
 drawn mixer's row of the architecture (at least 5.0 dB with the divider's
 drive) would miss at ss_85C_1v62 by about 1.2 dB; the drawn mixers and
 divider are not built yet and stand in ``signoff/pending``.
+
+6 Drawn mixers and divider
+==========================
+
+Hand runs named ``mg_*`` here were the ``mixer_gain`` bench of
+``signoff/mixer.toml`` on the schematic (``signoff sim ... --schematic``),
+rerun by hand from its run folder with one size changed in its
+``cells.spice``; ``ch_*`` runs were ``signoff sim
+signoff/keitrimreceiver.toml chain`` at the corner named, before the
+mixers and the divider were drawn.
+
+6.1 Mixer gain with the divider's drive
+---------------------------------------
+
+The mixer's own row (at least 5.0 dB from the tank to the baseband, quads
+driven by lo_divider) read 3.81 dB at ss_85C_1v62 and 5.37 dB at
+tt_27C_1v80 on the schematic (runs mg_base). The quad gates swung 0.43 V
+a side at ss_85C_1v62 and fell at 3.75 V/ns, the rate that the 0.2 mA
+follower sinks allow. Three ways were tried, each at every corner that
+bounds it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Gain at ss_85C_1v62 (dB)
+     - Dead time, worst corner (%)
+   * - sinks 0.4 mA, load 11.5 um
+     - 5.62
+     - 21.9 at ss_n40C_1v62
+   * - sinks 0.3 mA, load 11.5 um
+     - 5.38
+     - 7.0 at ss_n40C_1v62
+   * - sinks 0.23 mA, load 13 um
+     - 5.70
+     - 1.71 at ff_n40C_1v98 (chain)
+   * - sinks 0.2 mA, load 14 um
+     - 5.72
+     - 0 at every corner (chain)
+
+A faster fall gives more swing but makes each gm drain's tail node fall
+faster than its current can follow, and the quad pair empties (Design
+review, finding 36). The short bench showed no dead time at ff_n40C_1v98
+for 0.23 mA, but the chain, whose tank is the real LNA output, showed
+1.71 % (run ch2_ff_n40C_1v98). The sinks stay at 0.2 mA and the load
+resistors grow from 10 to 14 um (about 1.1 to 1.6 kohm): 5.72 dB at
+ss_85C_1v62, 7.58 dB at ss_n40C_1v62 (runs mg_s6rl14). The chain then gave
+21.41 dB at ss_85C_1v62 and 24.33 dB at tt_27C_1v80, 21.5 mW at typical,
+no dead time at any corner, and a least quad Vds - Vdsat over the window
+of 208 mV at ss_n40C_1v62, where the larger load's drop bites most (runs
+ch3_*).
+
+6.2 Device probes on the extracted mixers
+-----------------------------------------
+
+The chain probed ``@m.xdut.xmixi.xmq1...[id]`` and rx_noise grouped noise
+by the mixer's device names, which an extraction renumbers, one device a
+finger. Both now read the mixer's devices from the netlist they simulate
+(``keitrim/cells.py``): quads, gm, bleed, loads and resistors by the nets
+they join, which the extraction keeps from the schematic. A quad pair's
+current is the sum of its fingers, negated for a finger that the
+extraction names source first, and each margin takes one finger of each
+device.
