@@ -50,7 +50,8 @@ def available(prf):
 def mixer_probes(devices):
     """Deck lines that save and combine the mixers' quad and gm vectors: the .save lines, the let lines
     and the names to write. The quad current of each gm drain sums its pair's fingers; the margins take
-    one finger of each device, since the fingers of a device share their nets."""
+    one finger of each device, since the fingers of a device share their nets, and turn the sign of
+    vds for a finger that the netlist names source first."""
     roles = cells.mixer_roles(devices)
     saves, lets, names = [], [], []
     for path, mixer in (("i", "xdut.xmixi"), ("q", "xdut.xmixq")):
@@ -59,10 +60,11 @@ def mixer_probes(devices):
             name = f"quad_id_{path}{side}"
             lets.append(f"let {name} = 0")
             for device in fingers:
+                # the model's id is the current from the higher of drain and source to the lower, so
+                # a finger named source first adds as it is; its vds is signed by the names
                 vector = cells.probe(mixer, device, "id")
                 saves.append(vector)
-                # a finger named source first carries its current the other way
-                lets.append(f"let {name} = {name} {'-' if cells.oriented(device)[3] else '+'} {vector}")
+                lets.append(f"let {name} = {name} + {vector}")
             names.append(name)
         for group in ("quad", "gm"):
             for index, device in enumerate(cells.by_terminals(roles[group]), start=1):

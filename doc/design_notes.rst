@@ -1110,7 +1110,14 @@ The chain probed ``@m.xdut.xmixi.xmq1...[id]`` and rx_noise grouped noise
 by the mixer's device names, which an extraction renumbers, one device a
 finger. Both now read the mixer's devices from the netlist they simulate
 (``keitrim/cells.py``): quads, gm, bleed, loads and resistors by the nets
-they join, which the extraction keeps from the schematic. A quad pair's
-current is the sum of its fingers, negated for a finger that the
-extraction names source first, and each margin takes one finger of each
-device.
+they join, which the extraction keeps from the schematic. Each margin
+takes one finger of each device.
+
+The extraction names about half the fingers source first. The first
+chain on the extracted mixers negated their currents and read 94.6 %
+dead time at tt_27C_1v80 (run chx_tt). Cause: the transistor model's
+``id`` is the current from the higher of drain and source to the lower,
+the same for a finger turned round (checked on one finger both ways
+round at one operating point, 0.699 mA each), while its ``vds`` keeps the
+sign of the names. A quad pair's current is now the plain sum of its
+fingers, and a turned finger's margin is -vds - vdsat.
