@@ -11,10 +11,10 @@ xmix_i vdd vdd i_p i_n bbi_p bbi_n mix_vg mix_vbleed vdd 0 mixer
 xmix_q vdd vdd q_p q_n bbq_p bbq_n mix_vg mix_vbleed vdd 0 mixer
 
 * wire loads of the top level, as in spice/keitrimreceiver.spice
-cw_i_p   i_p        0 30f
-cw_i_n   i_n        0 30f
-cw_q_p   q_p        0 30f
-cw_q_n   q_n        0 30f
+cw_i_p   i_p        0 8f
+cw_i_n   i_n        0 8f
+cw_q_p   q_p        0 8f
+cw_q_n   q_n        0 8f
 cw_bbi_p bbi_p      0 20f
 cw_bbi_n bbi_n      0 20f
 cw_bbq_p bbq_p      0 20f

@@ -13,10 +13,10 @@ istart xdiv.m_n xdiv.m_p pwl(0 0 10p 20u 60p 20u 70p 0)
 
 * wire loads of the top level; the same values as spice/keitrimreceiver.spice,
 * which holds them inside the macro's subcircuit
-cw_loi_p  loi_p      0 30f
-cw_loi_n  loi_n      0 30f
-cw_loq_p  loq_p      0 30f
-cw_loq_n  loq_n      0 30f
+cw_loi_p  loi_p      0 8f
+cw_loi_n  loi_n      0 8f
+cw_loq_p  loq_p      0 8f
+cw_loq_n  loq_n      0 8f
 cw_bbi_p  bbi_p      0 20f
 cw_bbi_n  bbi_n      0 20f
 cw_bbq_p  bbq_p      0 20f
