@@ -110,3 +110,45 @@ def test_divider_phase_of_a_garbled_file_fails(tmp_path):
 
 def test_divider_phase_threshold_is_the_benches_one():
     assert divider.SWING == pytest.approx(0.1)
+
+
+# ----------------------------------------------------------------------------
+# offset_iq
+# ----------------------------------------------------------------------------
+from benches import offset_iq
+
+OFFSET_T = numpy.arange(0.0, 40.001e-9, 2e-12)
+
+
+def offset_run(folder, gain_q, q_lead_degrees=90.0, start=0.3e-9, offset=0.01):
+    intermediate = 2 * numpy.pi * (offset_iq.RF - offset_iq.LO) * OFFSET_T
+    clock = 0.4 * numpy.sin(2 * numpy.pi * 2 * LO * OFFSET_T)
+    master = divided(OFFSET_T, start=start)
+    write(folder / "offset.txt", {
+        "time": OFFSET_T, "bbi": offset + 0.05 * numpy.cos(intermediate),
+        "bbq": -offset + gain_q * 0.05 * numpy.cos(intermediate + numpy.radians(q_lead_degrees)),
+        "v(lo_p)": 0.9 + clock / 2, "v(lo_n)": 0.9 - clock / 2,
+        "v(xdut.xdiv.m_p)": 1.2 + master / 2, "v(xdut.xdiv.m_n)": 1.2 - master / 2})
+
+
+@pytest.mark.parametrize("gain_q, error_db", [(0.5, -6.02), (2.0, 6.02)])
+def test_offset_iq_gain_error_is_q_over_i(tmp_path, gain_q, error_db):
+    offset_run(tmp_path, gain_q)
+    assert offset_iq.figures(tmp_path)["gain_error_db"] == pytest.approx(error_db, abs=0.02)
+
+
+@pytest.mark.parametrize("lead, error", [(91.0, 1.0), (88.5, -1.5)])
+def test_offset_iq_phase_error_ignores_the_dc_offset(tmp_path, lead, error):
+    offset_run(tmp_path, 1.0, q_lead_degrees=lead)
+    assert offset_iq.figures(tmp_path)["phase_error_deg"] == pytest.approx(error, abs=0.05)
+
+
+def test_offset_iq_divider_late_fails(tmp_path):
+    offset_run(tmp_path, 1.0, start=18e-9)
+    with pytest.raises(measure.MeasureError, match="after the window opens"):
+        offset_iq.figures(tmp_path)
+
+
+def test_offset_iq_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        offset_iq.figures(tmp_path)
