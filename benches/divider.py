@@ -1,8 +1,9 @@
 # ============================================================================
 # divider.py    start-up, input range and speed of lo_divider
 # ============================================================================
-"""Start-up on seeded noise, division with the bench LO and with its EMF 6 dB lower, the highest
-input frequency at which it divides, its self-oscillation and the phase of Q against I."""
+"""Start-up on seeded noise, division with the bench LO and with its EMF 6 dB lower, its
+self-oscillation and the phase of Q against I; the highest input frequency at which it divides is
+benches/divider_speed.py's, which the sweep() here serves."""
 
 import math
 import os
@@ -162,13 +163,10 @@ def divider(corner):
     else:
         oscillation = measure.crossing_frequency(still["time"], still["lo_i"], SWING, start=STILL_SETTLE)
 
-    fmax, _ = sweep(corner)
-
     figures = {
         "start_ns": 1e9 * measure.worst(starts)[1],
         "divides_full": int(full_start is not None),
         "divides_low": int(low_start is not None),
-        "fmax_ghz": fmax / 1e9,
         "self_oscillation_ghz": oscillation / 1e9,
     }
     if full_start is None:

@@ -154,7 +154,7 @@ def divider_speed():
     from benches import divider
     swing, passes = [], []
     for ghz in divider.SWEEP_GHZ:
-        table = measure.read_table(run_file("divider", corner, f"divider_sweep_{ghz:.2f}"))
+        table = measure.read_table(run_file("divider_speed", corner, f"divider_sweep_{ghz:.2f}"))
         late = table["time"] >= 0.5 * table["time"][-1]
         swing.append(0.5 * (table["lo_i"][late].max() - table["lo_i"][late].min()))
         try:
@@ -171,7 +171,7 @@ def divider_speed():
     finish(figure, axes, "clock frequency (GHz)", "I quad-gate swing, differential peak (mV)",
            f"Divider against its input frequency, {corner}, bench LO with 40 ps edges;\n"
            "dotted: 6.5 GHz, the least highest frequency of the row",
-           "divider_speed.png", [run_name("divider", corner)], legend=dict(fontsize=7))
+           "divider_speed.png", [run_name("divider_speed", corner)], legend=dict(fontsize=7))
 
 
 def iq_phase_histogram():
