@@ -13,8 +13,8 @@ from keitrim import measure
 
 from benches import common
 
-RF, LO = 2.472e9, 2.432e9        # the deck's tone and half the bench LO
-WINDOW = (15e-9, 40e-9)          # one IF period, after the gate bias has settled
+RF, LO = 2.452e9, 2.432e9        # the deck's tone and half the bench LO
+WINDOW = (15e-9, 65e-9)          # one IF period, after the gate bias has settled
 
 
 def figures(folder):

@@ -117,7 +117,7 @@ def test_divider_phase_threshold_is_the_benches_one():
 # ----------------------------------------------------------------------------
 from benches import offset_iq
 
-OFFSET_T = numpy.arange(0.0, 40.001e-9, 2e-12)
+OFFSET_T = numpy.arange(0.0, 65.001e-9, 2e-12)
 
 
 def offset_run(folder, gain_q, q_lead_degrees=90.0, start=0.3e-9, offset=0.01):
