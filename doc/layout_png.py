@@ -1,10 +1,11 @@
 # ============================================================================
-# layout_png.py    picture of the drawn lna_core for the datasheet
+# layout_png.py    picture of a drawn cell for the datasheet
 # ============================================================================
 """Draw a GDS file to a small PNG with the metal, MIM and device layers.
 
 Run with the Python that has the klayout module ($PYTHON_EXE):
     $PYTHON_EXE doc/layout_png.py build/layout/lna_core.gds doc/lna_core_layout.png
+    $PYTHON_EXE doc/layout_png.py build/layout/lo_divider.gds doc/lo_divider_layout.png 1000 560
 """
 
 import sys
@@ -30,7 +31,7 @@ LAYERS = {
 }
 
 
-def draw(gds, png):
+def draw(gds, png, width=WIDTH, height=HEIGHT):
     layout = db.Layout()
     layout.read(gds)
     if layout.top_cell() is None:
@@ -55,10 +56,10 @@ def draw(gds, png):
         view.insert_layer(view.end_layers(), props)
 
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: layout_png.py LAYOUT.gds OUT.png")
-    draw(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 5):
+        raise SystemExit("usage: layout_png.py LAYOUT.gds OUT.png [WIDTH HEIGHT]")
+    draw(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:]))
