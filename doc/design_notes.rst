@@ -1121,3 +1121,124 @@ the same for a finger turned round (checked on one finger both ways
 round at one operating point, 0.699 mA each), while its ``vds`` keeps the
 sign of the names. A quad pair's current is now the plain sum of its
 fingers, and a turned finger's margin is -vds - vdsat.
+
+6.3 Wiring capacitance of the first mixer layout
+------------------------------------------------
+
+The first drawn mixer (area 4,793 um2) lost 1.4 dB of its own row on
+signoff's C-only extraction: 4.30 dB at ss_85C_1v62 against 5.72 dB on the
+schematic (run mgx_ss85). Rerunning that deck with groups of the
+extraction's coupling capacitors removed gave back 0.70 dB for those on
+lo_p and lo_n (11.6 fF a side, 5.1 fF of it between the two), 0.69 dB for
+those on the tails and sources (59 fF a tail, 9 fF of it to vdd), 0.36 dB
+for the gm gates and 0.16 dB for the baseband nodes; with none of them
+the extraction gave 5.85 dB, so the fingers themselves cost nothing.
+Cause: the divider's followers fall at their sink current, so every fF on
+the quad gates costs swing, and each tail must follow the LO crossings.
+
+Fix: the mixer was redrawn with each quad pair turned and the pairs
+stacked, lo_p and lo_n fed from opposite sides with ports beside the
+quad, the gm row in four ABBA units whose tracks cross only local
+interconnect of the other device, and the tails in separate layers. Per
+side, lo fell to 4.0 fF (0.36 fF between them), the tail to 36 fF in all
+(22 fF apart from its own source) and the gate to 32 fF apart from its
+coupling to rf, for 5,202 um2; the row read 5.17 dB at ss_85C_1v62 with
+the old 30 fF LO wire loads.
+
+6.4 Wire loads between the blocks
+---------------------------------
+
+The LO wire loads of the schematic's top level, 30 fF a net, were a guess
+made for the old buffer and cost 0.8 dB of the mixer's row on their own
+(5.08 dB with 10 fF and 5.26 dB with 5 fF in place of 4.30 dB, run
+mgx_ss85). The floorplan of the top level (``spice/keitrimreceiver.spice``)
+puts the divider between the two mixers, the I mixer mirrored, so that
+each LO net runs about 55 um sideways and 10 um up: about 8 fF on metal3.
+With that and the redrawn mixer, the row reads 6.24 dB at ss_85C_1v62,
+7.52 dB at tt_27C_1v80, 8.00 dB at ss_n40C_1v62 and 8.41 dB at
+ff_n40C_1v98 (runs mg2_*).
+
+6.5 The divider's layout
+------------------------
+
+The first drawing of lo_divider moved the phase of Q against I by
++0.32 degree at tt_27C_1v80 against the schematic. Cause: the slave's own
+p-to-n coupling was 0.25 fF larger than the master's, the plates between
+the I and Q feeds coupled f_in to f_qp by 2.6 fF, the latches coupled to
+each other by 0.8 fF and the clock lines ran near the latch outputs
+(schematic sensitivities at tt_27C_1v80: 0.97 degree per fF of difference
+in the latches' own coupling, -0.38 per fF between the latches, 0.23 per
+fF between f_in and f_qp). Fix: the level order and the taps were
+rearranged, the m_p stub matched, a vss shield drawn between i_n and q_p
+and the clock crossing moved; the extracted divider now reads -0.25 to
+-0.28 degree against -0.13 to -0.20 on the schematic, and divides at
+10 GHz, the top of its sweep, at every corner. Seven DRC slips of the
+first drawing (via2 and via3 boxes drawn below the cut size, which write
+no cut and leave a net open without a DRC error, minimum areas, capm
+spacing) were mended as they were met.
+
+6.6 Offset and I/Q balance from one set of samples
+--------------------------------------------------
+
+The offset bench now carries a -40 dBm tone at 2.452 GHz and prints the
+I/Q gain and phase errors and the image rejection of each sample
+(``benches/offset_iq.py``) beside its offsets, so the 30 samples serve the
+offset row and the three I/Q mismatch rows, on the extracted mixers and
+divider. The tone leaves the offsets as they were: two samples gave the
+same offsets within 0.02 mV with the tone 40 dB lower. A 10 ps time-step
+ceiling moved a sample's phase by 0.12 degree against 4 ps, so the 4 ps
+ceiling stays.
+
+A first version took the tone at 2.472 GHz, for a 40 MHz IF and a window
+half as long. On the schematic its phase error had a sigma of 0.78 degree
+and 2.43 degrees at 3 sigma (run off_sch30), against 0.59 and 1.84 at
+20 MHz on the short rig (run iqm_base). Cause: the baseband pole, near
+73 MHz with the 14 um load, turns each load's R and C mismatch into more
+phase at 40 MHz. The bench now runs at the chain's 20 MHz IF over 15 to
+65 ns.
+
+6.7 Follower sinks sized for matching
+-------------------------------------
+
+With the sinks at 6/0.3 um the short rig's phase error had a sigma of
+0.59 degree (run iqm_base). The followers fall at their sink current, so
+a sink's current mismatch moves its phase's crossing. Sinks of 12/0.6 um,
+four times the area, gave 0.49 degree and 1.55 at 3 sigma (run iqm_sink)
+for 0.2 dB more gain.
+
+6.8 Wire resistance against the loads
+-------------------------------------
+
+The drawn mixers and divider are extracted with capacitance only. Hand
+figures of the largest wire resistances, by squares and the kit's sheet
+resistances (metal1 and metal2 0.125, metal3 and metal4 0.047, local
+interconnect 12.8 ohm a square), against the loads they feed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Resistance (ohm)
+     - Load it feeds (ohm)
+   * - mixer LO track, port to the farthest quad gate
+     - 2.5
+     - about 1,000 (quad gates at 2.43 GHz)
+   * - mixer gm gate track, feed to the farthest unit
+     - 4.0
+     - 56 (24 um coupling MIM at 2.44 GHz)
+   * - mixer source band, farthest finger
+     - 3.2 (about 0.6 on average)
+     - about 200 (degeneration)
+   * - mixer baseband, quad to load resistor
+     - 4.4
+     - 1,100 to 1,600 (load)
+   * - divider f feed, follower to output MIM, with its vias
+     - 11
+     - about 100 (follower) and 66 (22 um MIM at 2.43 GHz)
+   * - divider vdd strap to the farthest latch load
+     - 5.6
+     - 800 (latch load); under 16 mV of common mode at 2.8 mA
+
+Each is under a tenth of its load but the divider's f feed, which is the
+same on all four phases; the mixer's bleed sources carry about 4 ohm of
+bare local interconnect each, in series with a current source.
