@@ -99,5 +99,8 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.magic.log 2>&1
 	@grep -q '^wrote $@' $(@D)/$*.magic.log || { echo "magic wrote no $@ (see $(@D)/$*.magic.log)"; rm -f $@; exit 1; }
 
+# picture size in pixels where a cell's aspect needs other than the default
+PNG_SIZE_lo_divider := 1000 560
+
 layout-png: $(DRAWN:%=build/layout/%.gds)
-	@set -e; for c in $(DRAWN); do $(PYTHON_EXE) doc/layout_png.py build/layout/$$c.gds doc/$${c}_layout.png; done
+	@set -e; $(foreach c,$(DRAWN),$(PYTHON_EXE) doc/layout_png.py build/layout/$(c).gds doc/$(c)_layout.png $(PNG_SIZE_$(c));)

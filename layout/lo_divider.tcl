@@ -18,8 +18,9 @@ set l_tail   0.3
 set nf_tail  20
 set w_follow 6.0
 set nf_follow 2
-set w_sink   1.5
-set nf_sink  4
+set w_sink   3.0
+set l_sink   0.6
+set nf_sink  8                ;# both sinks of a latch in one row
 set w_load   2.85
 set l_load   7.1
 set w_bias   0.35
@@ -102,9 +103,10 @@ proc nfet {name gencell s u y w l nf} {
 # A row is one generator device whose fingers are shared out among the
 # schematic's devices by the wiring. Stripes and fingers are counted outward
 # from the inner end. With L under the contact pitch the generator puts the
-# gate pads alternately below and above, its first finger's below.
+# gate pads alternately below and above, its first finger's below. The
+# sinks' 0.6 um fingers carry a pad at both ends.
 
-proc pitch {l} {return [expr {$l < 0.2 ? 0.48 : 0.59}]}
+proc pitch {l} {return [expr {max(0.48, $l + 0.29)}]}
 
 proc stripe_u {u l nf i} {return [expr {$u + ($i - $nf / 2.0) * [pitch $l]}]}
 proc finger_u {u l nf j} {return [expr {$u + ($j - ($nf - 1) / 2.0) * [pitch $l]}]}
@@ -218,8 +220,9 @@ set y_clock -6.4
 set y_tail  -10.6
 set y_load   8.7
 set u_load_a 5.5
-set u_load_b 9.3
-set y_sink   5.6
+set u_load_b 9.1              ;# resistor at least 0.525 um from the sink row
+set y_sink   6.35
+set u_sink   14.85
 set u_vtail  18.4
 set y_vdd    14.9
 set y_chan   16.8
@@ -379,24 +382,36 @@ foreach s {-1 1} side {m s} {
         mrect $s metal3 [expr {$u - 0.15}] $y [expr {$u + 0.15}] $y_vdd
     }
 
-    # sinks, and f up through them to the channel
-    foreach u [list $u_follow_a $u_follow_b] name {A B} {
-        nfet XB$side$name sky130_fd_pr__nfet_01v8 $s $u $y_sink $w_sink $l_tail $nf_sink
+    # f up through the followers' columns to the channel
+    foreach u [list $u_follow_a $u_follow_b] {
         band $s $u 0.15 $nf_follow {1} -0.5 0.5
-        band $s $u $l_tail $nf_sink {1 3} [expr {$y_sink + 0.3}] [expr {$y_sink + 0.68}]
-        band $s $u $l_tail $nf_sink {0 2 4} [expr {$y_sink - 0.68}] [expr {$y_sink - 0.3}]
         dot $s {via2 via3} $u $y_quad 0.44
-        dot $s {via2 via3} $u [expr {$y_sink + 0.49}] 0.24
         mvia $s via3 [expr {$u - 0.4}] [expr {$y_chan - 0.16}] [expr {$u + 0.4}] [expr {$y_chan + 0.16}]
         mrect $s metal4 [expr {$u - 0.2}] $y_quad [expr {$u + 0.2}] $y_chan
     }
-    set sink_in [expr {[stripe_u $u_follow_a $l_tail $nf_sink 0] - 0.2}]
-    mrect $s metal2 $sink_in [expr {$y_sink - 0.68}] [expr {$ring_u - 0.35}] [expr {$y_sink - 0.3}]
-    dot $s via1 [expr {$ring_u - 0.35}] [expr {$y_sink - 0.49}]
-    gate_bars $s $y_sink $w_sink [expr {[finger_u $u_follow_a $l_tail $nf_sink 0] - 0.165}] \
+
+    # Both sinks share one row with drains B A A B on stripes 1 3 5 7, so
+    # their centroids coincide. The drain bands are equally long, either side
+    # of the vss band. This order, rather than A B B A, holds the inner and
+    # outer f loads to 0.1 fF.
+    nfet XB$side sky130_fd_pr__nfet_01v8 $s $u_sink $y_sink $w_sink $l_sink $nf_sink
+    set band_in  [expr {[stripe_u $u_sink $l_sink $nf_sink 1] - 0.2}]
+    set band_out [expr {[stripe_u $u_sink $l_sink $nf_sink 7] + 0.2}]
+    band $s $u_sink $l_sink $nf_sink {3 5} [expr {$y_sink - 1.19}] [expr {$y_sink - 0.81}] \
+        $band_in $band_out
+    band $s $u_sink $l_sink $nf_sink {1 7} [expr {$y_sink + 0.81}] [expr {$y_sink + 1.19}]
+    band $s $u_sink $l_sink $nf_sink {0 2 4 6 8} [expr {$y_sink - 0.19}] [expr {$y_sink + 0.19}] \
+        "" [expr {$ring_u - 0.35}]
+    dot $s via1 [expr {$ring_u - 0.35}] $y_sink
+    dot $s {via2 via3} $u_follow_a [expr {$y_sink - 1.0}] 0.24
+    dot $s {via2 via3} $u_follow_b [expr {$y_sink + 1.0}] 0.24
+
+    # Stop div_vtail at the lower gate bar. The row reaches past u_vtail, and
+    # its end stripe (vss) carries metal1 the full finger height.
+    gate_bars $s $y_sink $w_sink [expr {[finger_u $u_sink $l_sink $nf_sink 0] - 0.165}] \
         [expr {$u_vtail + 0.15}]
     mrect $s metal1 [expr {$u_vtail - 0.15}] [expr {$y_tail + 0.91}] [expr {$u_vtail + 0.15}] \
-        [expr {$y_sink + 1.2}]
+        [expr {$y_sink - $w_sink / 2.0 - 0.16}]
 }
 
 # ----------------------------------------------------------------------------
