@@ -1206,6 +1206,18 @@ a sink's current mismatch moves its phase's crossing. Sinks of 12/0.6 um,
 four times the area, gave 0.49 degree and 1.55 at 3 sigma (run iqm_sink)
 for 0.2 dB more gain.
 
+With the redrawn mixers and 8 fF LO wire loads, the 12/0.6 um sinks, which
+carry about 0.28 mA against the 0.2 mA of the old 6/0.3 um ones (the
+mirror's reference is 0.3 um long), emptied the quad pairs: the chain on
+the extracted blocks read 13.4 % dead time at ss_n40C_1v62 and 22.9 % at
+ff_n40C_1v98 (runs chf_*). Cause: less capacitance on the quad gates and
+more sink current both steepen the followers' fall (Design review,
+finding 36). Rerun from those folders with the sink fingers narrowed
+(runs cht2_*): 10 um gave 9.9 % at ff_n40C_1v98, 8 um none at
+ff_n40C_1v98 and ss_n40C_1v62, for 1.2 dB less chain gain at
+ss_85C_1v62. The sinks are 8/0.6 um (2.7 times the old area), and the
+mixer's load resistors grow from 14 to 15 um to win back about 0.5 dB.
+
 6.8 Wire resistance against the loads
 -------------------------------------
 

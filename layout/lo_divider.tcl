@@ -18,7 +18,7 @@ set l_tail   0.3
 set nf_tail  20
 set w_follow 6.0
 set nf_follow 2
-set w_sink   3.0
+set w_sink   2.0
 set l_sink   0.6
 set nf_sink  8                ;# both sinks of a latch in one row
 set w_load   2.85
@@ -397,14 +397,14 @@ foreach s {-1 1} side {m s} {
     nfet XB$side sky130_fd_pr__nfet_01v8 $s $u_sink $y_sink $w_sink $l_sink $nf_sink
     set band_in  [expr {[stripe_u $u_sink $l_sink $nf_sink 1] - 0.2}]
     set band_out [expr {[stripe_u $u_sink $l_sink $nf_sink 7] + 0.2}]
-    band $s $u_sink $l_sink $nf_sink {3 5} [expr {$y_sink - 1.19}] [expr {$y_sink - 0.81}] \
+    band $s $u_sink $l_sink $nf_sink {3 5} [expr {$y_sink - $w_sink / 2.0 + 0.07}] [expr {$y_sink - $w_sink / 2.0 + 0.45}] \
         $band_in $band_out
-    band $s $u_sink $l_sink $nf_sink {1 7} [expr {$y_sink + 0.81}] [expr {$y_sink + 1.19}]
+    band $s $u_sink $l_sink $nf_sink {1 7} [expr {$y_sink + $w_sink / 2.0 - 0.45}] [expr {$y_sink + $w_sink / 2.0 - 0.07}]
     band $s $u_sink $l_sink $nf_sink {0 2 4 6 8} [expr {$y_sink - 0.19}] [expr {$y_sink + 0.19}] \
         "" [expr {$ring_u - 0.35}]
     dot $s via1 [expr {$ring_u - 0.35}] $y_sink
-    dot $s {via2 via3} $u_follow_a [expr {$y_sink - 1.0}] 0.24
-    dot $s {via2 via3} $u_follow_b [expr {$y_sink + 1.0}] 0.24
+    dot $s {via2 via3} $u_follow_a [expr {$y_sink - $w_sink / 2.0 + 0.26}] 0.24
+    dot $s {via2 via3} $u_follow_b [expr {$y_sink + $w_sink / 2.0 - 0.26}] 0.24
 
     # Stop div_vtail at the lower gate bar. The row reaches past u_vtail, and
     # its end stripe (vss) carries metal1 the full finger height.

@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 2380 -800 0 0 {name=l80 lab=m_p}
 C {devices/lab_pin.sym} 2420 -800 0 1 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 2420 -770 0 1 {name=l82 lab=f_ip}
 T {follower} 2460 -860 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -600 0 0 {name=MBIP W=12 L=0.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -600 0 0 {name=MBIP W=8 L=0.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -630 0 1 {name=l83 lab=f_ip}
 C {devices/lab_pin.sym} 2380 -600 0 0 {name=l84 lab=div_vtail}
 C {devices/lab_pin.sym} 2420 -600 0 1 {name=l85 lab=vss}
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 2680 -800 0 0 {name=l93 lab=m_n}
 C {devices/lab_pin.sym} 2720 -800 0 1 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 2720 -770 0 1 {name=l95 lab=f_in}
 T {follower, matched} 2760 -860 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -600 0 0 {name=MBIN W=12 L=0.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -600 0 0 {name=MBIN W=8 L=0.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -630 0 1 {name=l96 lab=f_in}
 C {devices/lab_pin.sym} 2680 -600 0 0 {name=l97 lab=div_vtail}
 C {devices/lab_pin.sym} 2720 -600 0 1 {name=l98 lab=vss}
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 2980 -800 0 0 {name=l106 lab=s_p}
 C {devices/lab_pin.sym} 3020 -800 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 3020 -770 0 1 {name=l108 lab=f_qp}
 T {follower, matched} 3060 -860 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -600 0 0 {name=MBQP W=12 L=0.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -600 0 0 {name=MBQP W=8 L=0.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -630 0 1 {name=l109 lab=f_qp}
 C {devices/lab_pin.sym} 2980 -600 0 0 {name=l110 lab=div_vtail}
 C {devices/lab_pin.sym} 3020 -600 0 1 {name=l111 lab=vss}
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 3280 -800 0 0 {name=l119 lab=s_n}
 C {devices/lab_pin.sym} 3320 -800 0 1 {name=l120 lab=vss}
 C {devices/lab_pin.sym} 3320 -770 0 1 {name=l121 lab=f_qn}
 T {follower, matched} 3360 -860 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -600 0 0 {name=MBQN W=12 L=0.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -600 0 0 {name=MBQN W=8 L=0.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3320 -630 0 1 {name=l122 lab=f_qn}
 C {devices/lab_pin.sym} 3280 -600 0 0 {name=l123 lab=div_vtail}
 C {devices/lab_pin.sym} 3320 -600 0 1 {name=l124 lab=vss}
