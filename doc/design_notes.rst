@@ -1254,3 +1254,67 @@ interconnect 12.8 ohm a square), against the loads they feed:
 Each is under a tenth of its load but the divider's f feed, which is the
 same on all four phases; the mixer's bleed sources carry about 4 ohm of
 bare local interconnect each, in series with a current source.
+
+6.9 Gain budget at ss_85C_1v62
+------------------------------
+
+The architecture's budget at the row's worst corner, as measured with
+the final sizes (hand ``signoff sim`` runs, before the whole CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - Run
+   * - The second mixer's input on the tank
+     - about 0.44 dB of LNA gain; the LNA gives 15.68 dB into the two
+       extracted mixers
+     - 5.3; chg_ss_85C_1v62
+   * - The mixers' layout
+     - the mixer's own row falls from 6.59 dB (schematic) to 6.02 dB
+       (extracted mixers), -0.57 dB
+     - mg4_sch, mg3_ss_85C_1v62
+   * - The divider's layout
+     - the same row with the divider extracted too: 4.80 dB, -1.22 dB;
+       the extra capacitance on the follower outputs slows their fall
+     - mg4_both
+   * - The divider's drive against the old buffer
+     - 1.78 dB at the 10 um load (3.81 against 5.59 dB); the loads grew
+       to 15 um and the LNA's current was raised to make it up
+     - 5.12, 6.1
+   * - The chain on the extracted core, mixers and divider
+     - 20.48 dB, 2.48 dB over the 18 dB row
+     - chg_ss_85C_1v62
+
+The gain step's normal state (architecture, modes) is not built.
+
+6.10 Start of the divider in each bench
+---------------------------------------
+
+Every bench that holds the divider starts it one of two stated ways and
+prints when it first divides correctly:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Start
+     - Refuses a run
+   * - chain, offset (with the I/Q figures), rx_noise's LO run, the model
+       bench's transistor runs
+     - 20 uA differential pulse into the master's outputs for 50 ps
+       (``benches/divider_start.sp``)
+     - that divides after its window opens or never
+   * - mixer_gain (``benches/iq_tone.sp``), the model's mixer runs
+     - the same pulse, written in ``benches/mixer_rig.sp``
+     - the same
+   * - divider_phase, the divider bench's runs, divider_speed
+     - the same pulse, in ``benches/divider_rig.sp`` decks
+     - that never divides
+   * - the divider bench's start-up row
+     - seeded noise current at both latches' outputs (trrandom, four
+       seeds), no pulse
+     - that never divides reads the run's length, which fails the row
+
+On the extracted divider the start comes at 0.24 to 0.40 ns.

@@ -2,7 +2,16 @@
 
 keitrimreceiver is a hard-macro 2.4 GHz receive front end for a battery-powered sensor-node chip on SKY130, built from 1.8 V devices. A differential cascode LNA (source-degeneration coils, a MIM gate-source capacitor, an LC tank with a 3-bit binary switched MIM bank) drives two double-balanced Gilbert mixers, I and Q, each with PMOS current bleeding and an RC load. A CML divide-by-two takes the LO at twice its frequency and drives the I quad from its master latch and the Q quad from its slave, through source followers that keep each phase high past the crossing. Mirrors fed from a 20 uA reference bias every block. It gives at least 18 dB of conversion voltage gain from the antenna balun to each differential baseband output, from 1.62 to 1.98 V and from -40 to 85 C. For a tone above the LO the Q output leads the I output by 90 degrees. Each part's tank code is set once by the trim procedure in `keitrim/`, which ships with the macro.
 
-Every block is on transistors. The LNA core (lna_core) is drawn in Magic by `layout/lna_core.tcl`, and every row of the macro's configuration simulates it from the project's extraction with resistance and capacitance; the other blocks are simulated from their schematics with estimated wire loads. The project's extraction (`make extraction`, `layout/reduce_extraction.py`) starts from signoff's extraction of the core, which holds one device a finger, joins neighbouring fingers of one kind into one device, at most four a kind, and reduces each net's resistor network exactly to the remaining terminals, so the resistance between the core's two halves stays in. It holds 86 devices and 1,949 resistors against 312 and 11,267, and the core's own configuration holds its LNA gain and noise figure within 0.05 dB of signoff's full extraction at every corner. The Verilog-A model in `model/` is characterised from these transistors at every corner by the model bench, and the trim procedure runs on it in the trim bench. The datasheet is `doc/datasheet.rst`.
+Every block is on transistors. Three blocks are drawn in Magic, each by one Tcl script with the kit's device generators, and every row of the macro's configuration simulates them from their extractions; lna_input and bias are simulated from their schematics, and the routing between blocks is estimated from a floorplan (`spice/keitrimreceiver.spice`).
+
+| Block | Drawn by | Area | Simulated from |
+|---|---|---|---|
+| lna_core | `layout/lna_core.tcl` | 14,191 um2 | the project's extraction with resistance and capacitance |
+| mixer (both instances) | `layout/mixer.tcl` | 5,202 um2 | signoff's extraction, capacitance only, one device a finger |
+| lo_divider | `layout/lo_divider.tcl` | 6,441 um2 | signoff's extraction, capacitance only, one device a finger |
+| lna_input, bias | xschem only | | their schematics |
+
+The project's extraction of lna_core (`make extraction`, `layout/reduce_extraction.py`) starts from signoff's extraction of the core, which holds one device a finger, joins neighbouring fingers of one kind into one device, at most four a kind, and reduces each net's resistor network exactly to the remaining terminals, so the resistance between the core's two halves stays in. It holds 86 devices and 1,949 resistors against 312 and 11,267, and the core's own configuration holds its LNA gain and noise figure within 0.05 dB of signoff's full extraction at every corner. The mixer and the divider carry currents of about a milliampere into loads of hundreds of ohms or more, against wire resistances of a few ohms (design notes, 6.8), so they are extracted with capacitance only and not reduced: each finger keeps its own mismatch draw. The Verilog-A model in `model/` is characterised from these transistors at every corner by the model bench, and the trim procedure runs on it in the trim bench. The datasheet is `doc/datasheet.rst`.
 
 ```
               +---------------------------- lna ----------------------------+
