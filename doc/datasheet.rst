@@ -33,8 +33,9 @@ The block diagram shows the signal path and the bias lines.
     lo_p, lo_n (2 x LO) ---------------------------------------------> lo_divider (master: I, slave: Q)
     iref --------> bias --> lna_vg, lna_vcas, mix_vg, mix_vbleed, div_vtail, div_vclk, lo_vcm
 
-The LNA core is a drawn hard macro (section 8). The coils are outside it,
-as lumped models with a Q of 10, and the other blocks are schematics.
+The LNA core, the mixer cell and the divider are drawn (section 8). The
+coils are outside the core, as lumped models with a Q of 10, and the
+input network and the bias block are schematics.
 
 2 Ports
 =======
@@ -113,10 +114,16 @@ capacitors, for the least gain and the most noise (ss_85C_1v62); slow at
 gain (ff_n40C_1v98). The table gives each
 row's worst figure at each corner, from the whole sign-off run of commit
 177f78c on a clean clone by .ci/run on 2026-12-23, whose run folders are
-build/signoff/keitrimreceiver/spec/BENCH/CORNER. In every transistor
+build/signoff/keitrimreceiver/spec/BENCH/CORNER. That run simulated the
+mixers and the divider from their schematics, before they were drawn, with
+10 um mixer loads and 30 fF LO wire loads; the figures on the drawn blocks
+(spec check of the run of commit 1e741c2) are in the README, and these
+tables have not been redrawn from them. In every transistor
 figure the LNA core is simulated from the project's extraction with
-resistance and capacitance (section 8), and the other blocks from their
-schematics with estimated wire loads. A conversion gain is the lesser of
+resistance and capacitance, the mixers and the divider from signoff's
+capacitance-only extraction (section 8), and the input network and bias
+from their schematics, with the routing between blocks estimated from the
+floorplan. A conversion gain is the lesser of
 the I and Q outputs', and the offset the worse of the two. A model figure comes from the Verilog-A model of section 7,
 characterised at that corner from the same transistors.
 
@@ -365,20 +372,61 @@ macro's port order and the parameter set of the wanted corner.
 8 Layout
 ========
 
-The LNA core is drawn in Magic by ``layout/lna_core.tcl`` with the kit's
-device generators. It passes KLayout's and Magic's DRC and netgen's LVS,
-and it is extracted with resistance and capacitance, because a fraction
-of an ohm in the tank loop costs dB of gain. It takes 14,269 um2. The
-picture is drawn from its GDS by ``doc/layout_png.py``.
+Three blocks are drawn in Magic, each by one Tcl script with the kit's
+device generators, and each passes KLayout's and Magic's DRC and netgen's
+LVS in its own sign-off configuration. The other blocks are schematics,
+and the routing between blocks is estimated from a floorplan in the top
+level (``spice/keitrimreceiver.spice``): the divider between the two
+mixers, the I mixer mirrored so that both LO edges face it, about 8 fF on
+each LO net.
 
-The macro's figures are simulated on the project's extraction
-(``make extraction``). It starts from Magic's extraction with
-resistance, which holds one device a finger. Neighbouring fingers of one
-kind are joined into one device, at most four a kind, and each net's
-resistor network is reduced exactly to the remaining terminals, which
-keeps the resistance between the two halves. It holds 86 devices and 1,949 resistors against
-312 and 11,267. Two rows of the core's own sign-off hold its LNA gain at
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Script
+     - Area (um2)
+     - Extraction that the macro's figures use
+   * - lna_core
+     - ``layout/lna_core.tcl``
+     - 14,191
+     - the project's, with resistance and capacitance
+   * - mixer (both instances)
+     - ``layout/mixer.tcl``
+     - 5,202
+     - signoff's, capacitance only, one device a finger
+   * - lo_divider
+     - ``layout/lo_divider.tcl``
+     - 6,441
+     - signoff's, capacitance only, one device a finger
+
+The LNA core is extracted with resistance, because a fraction of an ohm
+in the tank loop costs dB of gain. The project's extraction (``make
+extraction``) starts from Magic's extraction with resistance, which holds
+one device a finger. Neighbouring fingers of one kind are joined into one
+device, at most four a kind, and each net's resistor network is reduced
+exactly to the remaining terminals, which keeps the resistance between
+the two halves. It holds 86 devices and 1,949 resistors against 312 and
+11,267. Two rows of the core's own sign-off hold its LNA gain at
 2.442 GHz and its noise figure within 0.05 dB of the full extraction's
 at every corner.
 
+The mixer and the divider carry about a milliampere into loads of
+hundreds of ohms or more, against wire resistances of a few ohms, so
+they are extracted with capacitance only and not reduced; each finger
+keeps its own mismatch draw. In the mixer the quad is a common-centroid
+cross with dummies, the gm pair four ABBA units with dummies and its
+degeneration resistors side by side, the bleed pair interdigitated in one
+n-well with its ring, and the load resistors between dummy strips with
+the load MIMs beside them; lo_p and lo_n are fed from opposite sides by
+mirror-image wires. In the divider the master and the slave are mirror
+images with the same wiring, the latch pairs and the sinks interdigitated,
+and the four outputs leave along the top in the order i_p, i_n, q_p,
+q_n. Each block has one ground, vss, which taps the substrate. The
+pictures are drawn from the GDS by ``make layout-png``.
+
 .. image:: lna_core_layout.png
+
+.. image:: mixer_layout.png
+
+.. image:: lo_divider_layout.png

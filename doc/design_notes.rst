@@ -1318,3 +1318,128 @@ prints when it first divides correctly:
      - that never divides reads the run's length, which fails the row
 
 On the extracted divider the start comes at 0.24 to 0.40 ns.
+
+6.11 Offset and I/Q mismatch, schematic and extraction
+------------------------------------------------------
+
+The offset bench's 30 samples at tt_27C_1v80 give these figures on the
+schematic blocks (``signoff sim ... offset --schematic``, run
+off_sch_final, the final sizes) and on the extracted core, mixers and
+divider, one mismatch draw a finger (the spec check of the whole CI run
+of commit 1e741c2, the same as in its stopped run of commit 4e9b0af):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 3 sigma about the mean
+     - Schematic
+     - Extracted
+   * - output_offset, the worse of I and Q (mV)
+     - 27.5 (sigma 9.1)
+     - 40.2 (sigma 12.3)
+   * - iq_phase_mismatch (degree)
+     - 2.04 (sigma 0.64)
+     - -2.92 (sigma 0.87)
+   * - iq_gain_mismatch (dB)
+     - 0.19 (sigma 0.062)
+     - 0.19 (sigma 0.062)
+   * - least image rejection of a sample (dB)
+     - 34.9
+     - 34.3
+
+The phase row is missed on both and stands in ``signoff/pending`` with
+its three attempts (6.6, 6.7): follower sinks of 6/0.3 um (1.84 degrees at
+3 sigma on the short rig of bias, divider and mixers, run iqm_base), 12/0.6
+um (1.55 on the short rig, run iqm_sink; 1.87 on the schematic macro, run
+off_sch30b, with 14 um loads) and 8/0.6 um (2.04 on the schematic macro,
+2.92 extracted). The larger spread on the extraction is not explained
+here; each finger there has its own draw, whose parallel sum should have
+the schematic's spread. Larger latch and quad devices were not tried.
+The offset grew with the load resistors (10 to 15 um) and is met.
+
+6.12 CPU time with the drawn mixers and divider
+-----------------------------------------------
+
+Each bench was timed at one corner before the whole run (user time of
+``signoff sim`` at tt_27C_1v80 unless named, the machine shared with other
+runs). The first set was taken with the mixers extracted and the divider
+a schematic, at a reltol of 1e-4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before the drawn blocks (s)
+     - With the drawn blocks (s)
+   * - chain
+     - 77
+     - 170 (mixers only), 197 (mixers and divider), 159 at reltol 1e-3
+   * - one I/Q mismatch sample of the short rig
+     - 9
+     - 40
+   * - one offset sample (30 ns)
+     - 23
+     - 83 (mixers and divider)
+   * - model
+     - 338
+     - 821 (mixers only): mixer_block 91, the mixer's stepped run 277,
+       the chain's stepped run 304, the model 57, the check 83
+   * - rx_noise
+     - about 50
+     - 286
+   * - divider, with its speed sweep
+     - 40
+     - 221; the sweep alone 159 at ss_85C_1v62
+   * - trim
+     - 29
+     - 97
+   * - mixer_gain (signoff/mixer.toml)
+     - 10
+     - 47
+
+Scaled to four corners, 30 offset and 30 I/Q samples and the faults'
+reruns, the set would have taken about 250 CPU-minutes, over the 150 of
+the budget. A larger time-step ceiling saved little (the mixer's stepped
+run took 260 s at 10 ps against 277 s at 4 ps), and the shorted dummies
+cost nothing. The levers taken:
+
+- The offset bench carries a tone and prints the I/Q figures, so one set
+  of 30 samples serves four rows (6.6); the short I/Q rig is gone.
+- The bleed fault (Design review, finding 21) is caught by a new row of
+  ``signoff/quad_headroom.toml``, strong_quad_headroom: the quad's mean
+  current at least 20 % above the peak of its RF signal current at
+  -25 dBm at ss_n40C_1v62, the finding-2 figure that the bleed fault
+  attacks. That run is the schematic chain, about 80 s: it reads 47.3 %
+  and -25.3 % with the fault (hand runs qh_ok and faultq). The fault no
+  longer reruns the model bench at four corners, about 55 CPU-minutes.
+  The architecture's split of the model bench could not serve: the
+  specification's gain agreement figure is ``model.gain_error_db``, so
+  the gain agreement must stay in the model bench that the fault's row
+  reruns.
+- The divider's speed sweep is its own bench, run only at ss_85C_1v62,
+  the corner of its row, so neither the other corners nor the divider
+  fault rerun it.
+- The macro's benches run at ngspice's default reltol of 1e-3 in place of
+  1e-4: the chain at tt_27C_1v80 on the extracted blocks gave the same
+  gain, power, dead time and overlap to the last digit printed and a phase
+  error 0.0025 degree apart, in 159 s against 197 s (runs chr3_tt and
+  chxx_tt). The drawn blocks' own configurations and lna_core's keep
+  1e-4.
+
+6.13 rx_noise at typical on the drawn blocks
+--------------------------------------------
+
+In the whole CI run of commit 1e741c2, rx_noise finished at three corners
+(DSB noise figure 12.97 dB at ss_85C_1v62, 8.56 dB at ss_n40C_1v62 and
+6.65 dB at ff_n40C_1v98) but its transfers deck at tt_27C_1v80 had written
+12 of its 32 phases after 20 minutes, where the whole bench took 286 s at
+that corner with the first mixer layout and the 6/0.3 um sinks (run
+t_rx_noise). Each frozen phase needs an operating point with the latch
+and quad-gate nodes held; on the final blocks ngspice's dynamic gmin,
+true gmin and source stepping fail at some phases and it falls back to a
+transient operating point, about 1.6 minutes a phase. A hand rerun of the
+same deck at reltol 1e-4 was as slow, so the looser reltol is not the
+cause. At 32 phases that passes the deck's 40-minute limit, and the bench
+fails. Not mended: the next step is to start each phase's operating
+point from the LO run's node voltages (``.nodeset``) or from the
+previous phase.

@@ -542,3 +542,102 @@ clone of commit 177f78c; hand runs are named in the design notes
        the quads' share of the output noise, so the stretch rows of the
        receiver's noise estimate are missed and listed in
        ``signoff/pending``.
+
+Review of the drawn mixers and divider
+======================================
+
+The mixer cell and lo_divider are drawn (Design review, findings 32 to
+36) and the macro's configuration simulates them from signoff's
+capacitance-only extraction, with the project's extraction of lna_core.
+"CI" is the whole ``.ci/run`` on a clean clone of commit 1e741c2; hand
+runs are named in the design notes (section 6). Findings 30 and 31
+belong to the modes (power-down and the gain step), which are not built
+and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 22 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 30
+     - (the modes)
+     - 
+     - Not built.
+     - 
+     - Open: power_down in ``signoff/pending``.
+   * - 31
+     - (the gain step)
+     - 
+     - Not built.
+     - 
+     - Open: gain_step in ``signoff/pending``.
+   * - 32
+     - Nothing allocated the gain margin at ss_85C_1v62, and the mixer's
+       own row used the bench LO.
+     - serious
+     - A loss budget at ss_85C_1v62 (design notes 6.9); the mixer's row
+       in ``signoff/mixer.toml`` drives its quads from lo_divider; the
+       mixer's loads grew from 10 to 15 um, the first mixer layout was
+       redrawn for less wiring capacitance and the LO wire loads were set
+       from a floorplan (6.1, 6.3, 6.4).
+     - Row mixer_gain at the four corners of its configuration; the chain
+       prints lna_gain_db, gain_i_db and gain_q_db at every corner (CI).
+     - Met (CI): the mixer's row reads 6.02 dB or more, and the chain
+       20.48 dB at ss_85C_1v62, 2.48 dB over the 18 dB row, on the
+       extracted core, mixers and divider.
+   * - 33
+     - CI's CPU time would pass 150 minutes with two extracted mixers and
+       the divider.
+     - serious
+     - Each bench timed at one corner before the whole run (design notes
+       6.12); offset and I/Q figures from one set of 30 samples; the bleed
+       fault moved off the model bench; the divider's speed sweep at its
+       row's corner only; ngspice's default reltol in the macro's benches.
+     - The CPU table that .ci/run prints.
+     - See design notes 6.12 for the whole run's time.
+   * - 34
+     - Layout keys move the offset and I/Q mismatch rows onto the
+       extracted blocks.
+     - moderate
+     - Both run on the extracted blocks, each finger with its own
+       mismatch draw, and their rows say so; a schematic run at typical is
+       recorded beside each (design notes 6.11).
+     - Rows output_offset, iq_phase_mismatch, iq_gain_mismatch and
+       iq_image_mismatch (CI); run off_sch_final.
+     - Offset, gain and image rejection met (CI). The phase row is missed
+       at -2.92 degrees at 3 sigma (2.04 on the schematic) and stands in
+       ``signoff/pending`` with three recorded attempts.
+   * - 35
+     - Every bench that holds the divider starts from its symmetric
+       operating point.
+     - serious
+     - The start of each bench is stated (design notes 6.10); each prints
+       when the divider first divides and refuses a run in which it does
+       not.
+     - chain, offset, model, rx_noise, mixer_gain, divider_phase, divider
+       and divider_speed (CI); tests of the post scripts
+       (tests/test_iq_posts.py).
+     - Met (CI): the extracted divider divides from 0.25 to 0.50 ns.
+   * - 36
+     - Make-before-break quad drive, measured.
+     - serious for the quadrature path's LO chain
+     - The followers' sinks are set against dead time on the extracted
+       blocks (8/0.6 um; 10 um emptied the quad pairs at ff_n40C_1v98,
+       design notes 6.7).
+     - Row quad_dead_time at every corner; the chain prints
+       lo_overlap_pct (CI).
+     - Met (CI): 0 % at the four corners; the crossing now lies within
+       2 % of the swing of its midpoint, so the margin to the dead-time
+       edge is small.
+
+The drawn divider's own row (``signoff/lo_divider.toml``) holds the phase
+of Q against I at the quads of both mixers within 0.5 degree; it reads
+-0.19 to -0.24 degree. Its planted layout fault, q_p's coupling MIM fed
+from the far end of a 190 um strap (``tests/faults/divider_q_strap.patch``),
+passes DRC and LVS and moves that phase to +4.0 degrees at tt_27C_1v80
+(hand run), which the faults check must see fail.

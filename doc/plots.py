@@ -177,9 +177,9 @@ def divider_speed():
 def iq_phase_histogram():
     if WHOLE is None:
         raise SystemExit("plots: the I/Q histogram needs a whole run's folder")
-    folders = sorted((WHOLE / "spec" / "iq_mismatch").glob("tt_27C_1v80_sample_*"))
+    folders = sorted((WHOLE / "spec" / "offset").glob("tt_27C_1v80_sample_*"))
     if len(folders) < 2:
-        raise SystemExit(f"plots: {len(folders)} iq_mismatch samples in {WHOLE}")
+        raise SystemExit(f"plots: {len(folders)} offset samples in {WHOLE}")
     errors = [measure.read_values((folder / "post.log").read_text(), need=["phase_error_deg"])["phase_error_deg"]
               for folder in folders]
     figure, axes = plt.subplots(figsize=(6, 3.6))
@@ -187,9 +187,9 @@ def iq_phase_histogram():
     for limit in (-2, 2):
         axes.axvline(limit, color="k", linestyle=":", linewidth=1)
     finish(figure, axes, "phase error of Q against I less 90 degrees (deg)", "samples",
-           f"I/Q phase error of {len(errors)} mismatch samples, divider and mixers, tt_27C_1v80;\n"
+           f"I/Q phase error of {len(errors)} mismatch samples, extracted core, mixers and divider, tt_27C_1v80;\n"
            "dotted: the 3-sigma bounds of the row",
-           "iq_phase_histogram.png", [f"{WHOLE.name}/spec/iq_mismatch/tt_27C_1v80_sample_1 to _{len(errors)}"])
+           "iq_phase_histogram.png", [f"{WHOLE.name}/spec/offset/tt_27C_1v80_sample_1 to _{len(errors)}"])
 
 
 if __name__ == "__main__":

@@ -35,76 +35,70 @@ The project's extraction of lna_core (`make extraction`, `layout/reduce_extracti
 
 ## Results
 
-Each figure below is the worst over the corners that its row runs at, from CI's whole run of `signoff run signoff/keitrimreceiver.toml` on a clean clone of commit 177f78c on 2026-12-23 (`.ci/run`), whose run folders are build/signoff/keitrimreceiver/spec/BENCH/CORNER. In that run lna_core is the project's extraction and the other four blocks (lna_input, mixer, lo_divider, bias) are schematics; the column Source says so for each row. The conversion gain is the lesser of the I and Q outputs. The datasheet (`doc/datasheet.rst`, section 4) gives every row at every corner from the same run.
+Each figure below is the worst over the corners that its row runs at, from the spec check of CI's whole run on a clean clone of commit 1e741c2 on 2026-12-23 (`.ci/run`), whose run folders are build/signoff/keitrimreceiver/spec/BENCH/CORNER. That run did not end in SIGNOFF PASS: its rx_noise bench ran past its 40-minute limit at tt_27C_1v80 (design notes, 6.13), so the rx_noise figures below are of the other three corners. In that run lna_core is the project's extraction, the mixers and the divider are signoff's capacitance-only extraction, and lna_input and bias are schematics. The conversion gain is the lesser of the I and Q outputs.
 
-| Row | Limit | Worst figure | Where | Source |
-|---|---|---|---|---|
-| conversion_gain_typical | at least 18 dB | 22.57 dB | tt_27C_1v80 | project's extraction |
-| conversion_gain | at least 18 dB | 19.51 dB | ss_85C_1v62 | project's extraction |
-| lna_noise_figure | at most 4.5 dB | 3.19 dB | ss_85C_1v62 | project's extraction |
-| input_match | at most -8 dB | -16.43 dB | ff_n40C_1v98 | project's extraction |
-| lna_flatness | at most 2.5 dB | 1.27 dB | ff_n40C_1v98 at -40 C, 1.98 V | project's extraction |
-| tank_monotonic | at least 1 MHz | 50.1 MHz | ss_n40C_1v62 | project's extraction |
-| trim_accuracy | at most 0.3 dB | 0 dB (the procedure picks the best code at every corner) | every corner | trim procedure on the model, project's extraction's AC |
-| model_gain_agreement | at most 1 dB | 0.114 dB | ff_n40C_1v98 | model against project's extraction |
-| input_p1db | at least -25 dBm | -21.06 dBm | ff_n40C_1v98 | model |
-| output_offset (the worse of I and Q) | -50 to 50 mV, 3 sigma | -27.4 mV (mean -1.7 mV, sigma 8.6 mV, 30 samples) | tt_27C_1v80 | project's extraction |
-| supply_power | at most 24 mW | 21.51 mW | tt_27C_1v80 (the row's corner; 24.70 mW at ff_n40C_1v98) | project's extraction |
-| rx_noise_figure_dsb (stretch, estimate) | at most 8 dB | 10.96 dB, missed | ss_85C_1v62 | project's extraction |
-| flicker_corner (stretch, estimate) | at most 1 MHz | 3.27 MHz, missed | ss_85C_1v62 | project's extraction |
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| conversion_gain_typical | at least 18 dB | 23.54 dB | tt_27C_1v80 |
+| conversion_gain | at least 18 dB | 20.48 dB | ss_85C_1v62 |
+| lna_noise_figure | at most 4.5 dB | 3.19 dB | ss_85C_1v62 |
+| input_match | at most -8 dB | -16.24 dB | ff_n40C_1v98 |
+| lna_flatness | at most 2.5 dB | 0.93 dB | ff_n40C_1v98 at -40 C, 1.98 V |
+| tank_monotonic | at least 1 MHz | 49.4 MHz | ss_n40C_1v62 |
+| trim_accuracy | at most 0.3 dB | 0.044 dB (code 4 against the best, 5) | ss_85C_1v62 |
+| model_gain_agreement | at most 1 dB | 0.160 dB | ff_n40C_1v98 |
+| input_p1db (model) | at least -25 dBm | -22.32 dBm | ff_n40C_1v98 |
+| output_offset (the worse of I and Q) | -50 to 50 mV, 3 sigma | 40.2 mV (mean 3.4 mV, sigma 12.3 mV, 30 samples) | tt_27C_1v80 |
+| supply_power | at most 24 mW | 21.43 mW | tt_27C_1v80 (the row's corner; 24.87 mW at ff_n40C_1v98) |
+| rx_noise_figure_dsb (stretch, estimate) | at most 8 dB | 12.97 dB, missed | ss_85C_1v62 |
+| flicker_corner (stretch, estimate) | at most 1 MHz | 6.42 MHz, missed | ss_85C_1v62 |
 
-The quadrature path's rows are the project's own, in the same configuration and run:
+The quadrature path's rows are the project's own:
 
-| Row | Limit | Worst figure | Where | Source |
-|---|---|---|---|---|
-| image_rejection | at least 30 dB | 61.7 dB | ss_n40C_1v62 | project's extraction |
-| iq_phase_error (Q against I less 90 degrees) | -0.5 to 0.5 deg | -0.092 deg | ss_n40C_1v62 | project's extraction |
-| quad_dead_time | at most 2 % | 0 % | every corner | project's extraction |
-| iq_phase_mismatch | -2 to 2 deg, 3 sigma | -1.90 deg (mean -0.03, sigma 0.62) | tt_27C_1v80, 30 samples | schematic divider and mixers |
-| iq_gain_mismatch | -0.3 to 0.3 dB, 3 sigma | 0.250 dB (mean 0.030, sigma 0.073) | tt_27C_1v80, 30 samples | schematic divider and mixers |
-| iq_image_mismatch | at least 30 dB in every sample | 38.0 dB (sample 15) | tt_27C_1v80, 30 samples | schematic divider and mixers |
-| divider_start | at most 10 ns | 0.49 ns | ss_85C_1v62 | schematic |
-| divider_input, divider_input_margin | divides with the bench LO and with its EMF 6 dB lower | divides | every corner | schematic |
-| divider_speed | at least 6.5 GHz | at least 10 GHz, the top of the sweep | ss_85C_1v62 | schematic |
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| image_rejection | at least 30 dB | 57.4 dB | ff_n40C_1v98 |
+| iq_phase_error (Q against I less 90 degrees) | -0.5 to 0.5 deg | -0.148 deg | tt_27C_1v80 |
+| quad_dead_time | at most 2 % | 0 % | every corner |
+| iq_phase_mismatch | -2 to 2 deg, 3 sigma | -2.92 deg, missed (mean -0.30, sigma 0.87; in `signoff/pending`) | tt_27C_1v80, 30 samples |
+| iq_gain_mismatch | -0.3 to 0.3 dB, 3 sigma | 0.194 dB (mean 0.009, sigma 0.062) | tt_27C_1v80, 30 samples |
+| iq_image_mismatch | at least 30 dB in every sample | 34.3 dB | tt_27C_1v80, 30 samples |
+| divider_start | at most 10 ns | 0.50 ns | ss_85C_1v62 |
+| divider_input, divider_input_margin | divides with the bench LO and with its EMF 6 dB lower | divides | every corner |
+| divider_speed | at least 6.5 GHz | at least 10 GHz, the top of the sweep | ss_85C_1v62 |
 
-The figures at every corner, from the same run:
+The offset and the three I/Q mismatch rows come from one set of 30 samples of the whole macro with a -40 dBm tone. Per corner, from the same run:
 
 | Figure | tt_27C_1v80 | ss_85C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 |
 |---|---|---|---|---|
-| chain gain_i_db | 22.57 | 19.51 | 23.20 | 25.44 |
-| chain gain_q_db | 22.57 | 19.51 | 23.20 | 25.43 |
-| chain lna_gain_db (into the two mixers) | 17.19 | 15.70 | 17.31 | 18.68 |
-| chain iq_gain_error_db | 0.0001 | -0.0008 | -0.0031 | -0.0038 |
-| chain iq_phase_error_deg | -0.067 | -0.032 | -0.092 | -0.066 |
-| chain image_rejection_db | 64.6 | 71.0 | 61.7 | 64.2 |
-| chain power_mw | 21.51 | 18.26 | 17.26 | 24.70 |
+| chain gain_i_db | 23.55 | 20.48 | 24.50 | 26.56 |
+| chain gain_q_db | 23.54 | 20.48 | 24.50 | 26.56 |
+| chain lna_gain_db (into the two mixers) | 17.18 | 15.68 | 17.46 | 18.84 |
+| chain iq_phase_error_deg | -0.148 | -0.089 | -0.144 | -0.146 |
+| chain image_rejection_db | 57.7 | 62.0 | 57.8 | 57.4 |
+| chain power_mw | 21.43 | 18.04 | 17.17 | 24.87 |
 | chain trimmed code | 3 | 5 | 1 | 1 |
 | chain quad_dead_pct | 0 | 0 | 0 | 0 |
-| chain lo_overlap_pct (quad gates' crossing above their midpoint, share of the swing) | 4.8 | 7.7 | 1.1 | 3.8 |
-| chain divider_start_ns (the start pulse of every bench) | 0.24 | 0.24 | 0.25 | 0.24 |
-| chain quad_sat_run_mv (least quad Vds - Vdsat, LO running) | 630.1 | 588.1 | 412.9 | 680.9 |
-| chain gm_sat_run_mv (least gm Vds - Vdsat, LO running) | 115.3 | 71.5 | 125.6 | 169.3 |
-| chain m1_vds_mv (least M1 drain-source voltage) | 681.8 | 522.9 | 542.6 | 764.8 |
-| divider start_ns (seeded noise, worst of four seeds) | 0.38 | 0.49 | 0.39 | 0.38 |
-| divider self_oscillation_ghz (output, clock held still) | 4.11 | 4.27 | 3.88 | 4.05 |
-| divider phase_error_deg (its outputs at the LO, Q lagging I, less 90 degrees) | -0.16 | -0.20 | -0.13 | -0.14 |
+| chain lo_overlap_pct (quad gates' crossing above their midpoint, share of the swing) | -1.8 | 0.5 | -1.9 | -1.4 |
+| chain quad_sat_run_mv (least quad Vds - Vdsat, LO running) | 417.7 | 417.8 | 203.0 | 428.9 |
+| chain gm_sat_run_mv (least gm Vds - Vdsat, LO running) | 94.9 | 58.9 | 104.3 | 150.3 |
+| divider start_ns (seeded noise, worst of four seeds) | 0.40 | 0.50 | 0.41 | 0.40 |
+| divider phase_error_deg (its outputs at the LO, Q lagging I, less 90 degrees) | -0.28 | -0.25 | -0.23 | -0.24 |
 | lna_noise nf_db | 2.53 | 3.19 | 2.16 | 1.89 |
-| lna_match s11_db | -18.97 | -18.95 | -16.62 | -16.43 |
-| lna_match zin_re_min_ohm (0.1 to 20 GHz, codes 0 and 7) | 117.6 | 113.4 | 114.0 | 123.7 |
-| tank min_step_mhz | 51.5 | 52.3 | 50.1 | 50.6 |
-| tank margins of codes 0 and 7 to 2.442 GHz (MHz) | 258 / 210 | 383 / 88 | 135 / 323 | 142 / 322 |
-| rx_noise nf_dsb_db (estimate, 32 LO phases, I output) | 8.16 | 10.96 | 7.73 | 5.86 |
-| rx_noise flicker_corner_mhz (estimate) | 2.04 | 3.27 | 2.29 | 1.24 |
-| model gain_error_db | 0.041 | 0.011 | 0.105 | 0.114 |
-| model p1db_dbm | -20.03 | -19.81 | -20.16 | -21.06 |
-| model p1db_check_drop_db (transistors at the model's P1dB) | 0.973 | 1.014 | 0.932 | 0.967 |
-| model mixer_gain_db (I, tank to baseband, divider drive) | 5.37 | 3.81 | 5.87 | 6.72 |
+| lna_match s11_db | -18.82 | -19.01 | -16.51 | -16.24 |
+| tank min_step_mhz | 50.7 | 51.4 | 49.4 | 49.9 |
+| rx_noise nf_dsb_db (estimate, 32 LO phases, I output) | not finished | 12.97 | 8.56 | 6.65 |
+| rx_noise flicker_corner_mhz (estimate) | not finished | 6.42 | 3.38 | 2.05 |
+| model gain_error_db | 0.032 | 0.007 | 0.111 | 0.160 |
+| model p1db_dbm | -20.77 | -20.26 | -21.70 | -22.32 |
+| model p1db_check_drop_db (transistors at the model's P1dB) | 0.960 | 1.003 | 0.997 | 1.001 |
+| model mixer_gain_db (I, tank to baseband, divider drive) | 6.36 | 4.80 | 7.04 | 7.72 |
 
 For a tone above the LO the Q output leads the I output by 90 degrees; the chain's iq_phase_error_deg would read near 180 degrees with the sign swapped. The divider is driven straight from the bench LO through its input coupling, so no LO input stage is needed. Its followers keep each quad phase high past the crossing, which removes the dead time that the old LO buffer left at every LO edge (8 to 13 % of the time) for about 1.1 dB of mixer gain at ss_85C_1v62; the LNA's bias was raised (M1 near 3 mA a side) to make that up (design notes, section 5). The softer drive lets more of the quads' own noise through, so the receiver noise estimates miss their stretch rows; they stand in `signoff/pending`.
 
 The rx_noise figures are estimates from .ac transfers and .noise densities at 32 frozen LO phases, with no mismatch and without the divider's own noise: ngspice has no periodic noise analysis. Their rows are stretch rows and gate nothing.
 
-The mixer's headroom cases that once failed are rows of `signoff/quad_headroom.toml`, run whole in CI with the schematic LNA core. Its figures, from the same CI run (build/signoff/quad_headroom):
+The mixer's headroom cases that once failed are rows of `signoff/quad_headroom.toml`, run whole in CI with every block a schematic. Its figures below are from CI's whole run of commit 177f78c (build/signoff/quad_headroom), before the mixer's loads grew from 10 to 15 um, but strong_quad_headroom, which came later: 47.3 % from a hand run on the final schematic (design notes, 6.12).
 
 | Row | Limit | Figure | Corner, tone |
 |---|---|---|---|
@@ -112,12 +106,19 @@ The mixer's headroom cases that once failed are rows of `signoff/quad_headroom.t
 | crossing_gm_margin | at least 0 mV | 92.3 mV (ss_85C_1v62_highrc) | the same |
 | strong_quad_margin | at least 0 mV | 261.8 mV | ss_n40C_1v62, -25 dBm |
 | strong_gm_margin | at least 0 mV | 38.0 mV | the same |
+| strong_quad_headroom | at least 20 % | 47.3 % | the same |
 
-The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and both mixers' inputs as load, on signoff's full extraction: the least step of the tank centre between codes is 50.0 MHz (ss_n40C_1v62). Its extraction bench runs the LNA's gain at 2.442 GHz at every code and its noise figure at the trimmed code, with the coils, both mixers and the bias, on signoff's full extraction and on the project's, and two rows hold the differences within 0.05 dB at every corner: the largest are 0.0024 dB of gain (ss_n40C_1v62) and 0.0013 dB of noise figure (ss_85C_1v62), from the same CI run (build/signoff/lna_core). The core takes 14,191 um2, with its fixed tank MIMs cut from 20.15 to 19.7 um a side for the second mixer's load. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS. Three planted circuit faults are run by the macro's configuration: the input DC blocks at a quarter of their capacitance (`tests/faults/input_dc_block.patch`) fail input_match; the bleed replica drawn at half a finger, which doubles the bleed (`tests/faults/bleed_replica.patch`), moves the model's P1dB below -25 dBm and fails input_p1db; and the slave latch's clock pair wired as the master's (`tests/faults/divider_slave_clock.patch`) stops the divider and fails divider_input.
+The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and both mixers' inputs as load, on signoff's full extraction: the least step of the tank centre between codes is 50.0 MHz (ss_n40C_1v62). Its extraction bench runs the LNA's gain at 2.442 GHz at every code and its noise figure at the trimmed code, with the coils, both mixers and the bias, on signoff's full extraction and on the project's, and two rows hold the differences within 0.05 dB at every corner: the largest are 0.0024 dB of gain (ss_n40C_1v62) and 0.0013 dB of noise figure (ss_85C_1v62), from the same CI run (build/signoff/lna_core). The core takes 14,191 um2, with its fixed tank MIMs cut from 20.15 to 19.7 um a side for the second mixer's load. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS.
+
+The mixer cell and the divider have their own configurations, `signoff/mixer.toml` and `signoff/lo_divider.toml`, with the same four corners: each passes DRC, LVS and extraction, and holds one row on that block alone, with bias and the other block as schematics. The mixer's row is its conversion gain from the tank to the baseband, lesser of I and Q, with its quads driven by lo_divider and its rated baseband load: at least 5.0 dB. The divider's row is the phase of Q against I at the LO at the quads of both mixers: within 0.5 degree. A planted layout fault of the divider, q_p's coupling MIM fed from the far end of a 190 um strap (`tests/faults/divider_q_strap.patch`), passes DRC and LVS and fails the phase row.
+
+Three planted circuit faults are run: the input DC blocks at a quarter of their capacitance (`tests/faults/input_dc_block.patch`) fail input_match, and the slave latch's clock pair wired as the master's (`tests/faults/divider_slave_clock.patch`) stops the divider and fails divider_input, both in the macro's configuration; the bleed replica drawn at half a finger, which doubles the bleed (`tests/faults/bleed_replica.patch`), leaves the quad's mean current below the peak of its RF signal current at -25 dBm and fails strong_quad_headroom in `signoff/quad_headroom.toml`. That fault once reran the model bench at every corner to fail input_p1db, about 14 CPU-minutes a corner with the drawn mixers (design notes, 6.12).
 
 ![lna_core as drawn](doc/lna_core_layout.png)
+![The mixer cell as drawn](doc/mixer_layout.png)
+![lo_divider as drawn](doc/lo_divider_layout.png)
 
-The picture is drawn from the GDS by `make layout-png` (`doc/layout_png.py`).
+The pictures are drawn from the GDS by `make layout-png` (`doc/layout_png.py`).
 
 ![Tank at the eight codes](doc/tank_codes.png)
 ![S11 over the band](doc/s11_band.png)
@@ -127,9 +128,9 @@ The picture is drawn from the GDS by `make layout-png` (`doc/layout_png.py`).
 ![I/Q phase error of the mismatch samples](doc/iq_phase_histogram.png)
 ![Divider against its input frequency](doc/divider_speed.png)
 
-The seven plots are drawn by `doc/plots.py` from the same CI run (`python3 doc/plots.py build/signoff/keitrimreceiver`); each names its run folders.
+The seven plots were drawn by `doc/plots.py` from CI's whole run of commit 177f78c, before the mixers and the divider were drawn, and have not been redrawn since (`python3 doc/plots.py build/signoff/keitrimreceiver`); each names its run folders.
 
-CI's time, as `.ci/run` printed it at the end of the same run on this machine's 8 cores:
+CI's time, as `.ci/run` printed it at the end of CI's whole run of commit 177f78c on this machine's 8 cores, before the mixers and the divider were drawn (the run of commit 1e741c2 is in the design notes, 6.12):
 
 | Step | Wall (min) | CPU (min) |
 |---|---|---|
@@ -140,11 +141,11 @@ CI's time, as `.ci/run` printed it at the end of the same run on this machine's 
 | signoff/quad_headroom.toml | 0.4 | 1.1 |
 | whole run | 22.6 | 91.9 |
 
-All three configurations ended in SIGNOFF PASS and `.ci/run` exited 0.
+All three configurations of that run ended in SIGNOFF PASS and `.ci/run` exited 0.
 
 On a machine of 2 cores the CPU time is about 46 minutes. Most of it is the model bench (about 6 minutes a corner, run again at every corner by the bleed fault), the chain (about 1.3 minutes a corner), rx_noise (about 0.9 minutes a corner), the 30 offset samples and the 30 I/Q mismatch samples (about 9 s each), and the divider bench (about 40 s a corner, run again at every corner by the divider fault).
 
-Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints: the two stretch rows of the receiver's noise estimate, missed since the divider drives the quads, and the drawn mixers and divider and the modes, which are not built yet. The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction of the single-path macro; they were not run again for the quadrature path.
+Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints: the I/Q phase mismatch on the extracted blocks, the two stretch rows of the receiver's noise estimate, missed since the divider drives the quads, and the modes, which are not built yet. The rx_noise bench's time-out at typical on the drawn blocks (design notes, 6.13) is not mended. The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction of the single-path macro; they were not run again for the quadrature path.
 
 ## Set-up and use
 
@@ -153,7 +154,7 @@ On a fresh machine, two commands do all the set-up and use. The first draws lna_
     make run
     make test
 
-A system designer loads the Verilog-A model without running any bench: `make model` compiles it, `osdi build/model/keitrimreceiver.osdi` goes in the deck's `.spiceinit`, and the deck includes a committed parameter set, `model/params/CORNER.spice` (from the CI run of commit 177f78c), then `spice/keitrimreceiver_model.spice`, and instantiates `keitrimreceiver` with the macro's ports (datasheet, section 7).
+A system designer loads the Verilog-A model without running any bench: `make model` compiles it, `osdi build/model/keitrimreceiver.osdi` goes in the deck's `.spiceinit`, and the deck includes a committed parameter set, `model/params/CORNER.spice` (from the spec check of the CI run of commit 1e741c2), then `spice/keitrimreceiver_model.spice`, and instantiates `keitrimreceiver` with the macro's ports (datasheet, section 7).
 
 `make test` needs Python with numpy and pytest (`.ci/run` installs them). `python3 -m keitrim.trim --help` gives the trim command's usage. `signoff` is a tool that the project needs: `signoff run signoff/keitrimreceiver.toml` judges every row of the specification at every corner, and `make sim BENCH=lna_match CORNER=ss_85C_1v62` runs one bench at one corner. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is in `signoff/pending`.
 
@@ -162,7 +163,7 @@ A system designer loads the Verilog-A model without running any bench: `make mod
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: lna_core, lna_input, mixer, lo_divider, bias |
-| `layout/` | Magic script that draws lna_core, the reduction that makes the project's extraction of it, and the core's own tank bench |
+| `layout/` | Magic scripts that draw lna_core, the mixer cell and lo_divider, the reduction that makes the project's extraction of lna_core, and the core's own tank bench |
 | `spice/` | coil model, the lna level, the top level keitrimreceiver, and the model in its place |
 | `benches/` | ngspice decks and their Python drivers, one bench per figure |
 | `keitrim/` | the trim procedure, the measurement code and the model's fits |
