@@ -1437,9 +1437,11 @@ that corner with the first mixer layout and the 6/0.3 um sinks (run
 t_rx_noise). Each frozen phase needs an operating point with the latch
 and quad-gate nodes held; on the final blocks ngspice's dynamic gmin,
 true gmin and source stepping fail at some phases and it falls back to a
-transient operating point, about 1.6 minutes a phase. A hand rerun of the
+transient operating point. Each phase runs nine .ac analyses (six
+probes at baseband, three near the LO), and each finds its operating point
+again, so a phase takes about 1.6 minutes. A hand rerun of the
 same deck at reltol 1e-4 was as slow, so the looser reltol is not the
 cause. At 32 phases that passes the deck's 40-minute limit, and the bench
 fails. Not mended: the next step is to start each phase's operating
-point from the LO run's node voltages (``.nodeset``) or from the
-previous phase.
+point from the LO run's node voltages (``.nodeset``), and to find it
+once a phase rather than once an analysis.
