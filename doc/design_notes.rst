@@ -1445,3 +1445,32 @@ cause. At 32 phases that passes the deck's 40-minute limit, and the bench
 fails. Not mended: the next step is to start each phase's operating
 point from the LO run's node voltages (``.nodeset``), and to find it
 once a phase rather than once an analysis.
+
+6.14 The whole CI run of commit 1e741c2
+---------------------------------------
+
+The run on a clean clone (8 cores) took 61.5 minutes of wall time and
+232.8 CPU-minutes (the macro's configuration 56.3 and 217.8, lna_core.toml
+2.6 and 8.6, lo_divider.toml 0.2 and 0.8, mixer.toml 0.8 and 3.1,
+quad_headroom.toml 0.9 and 1.8), over the 30 minutes and 150 CPU-minutes
+of the budget, and ended in SIGNOFF FAIL:
+
+- rx_noise at tt_27C_1v80 ran past its 40-minute limit (6.13); its two
+  stretch rows went unmeasured there.
+- The divider_slave_clock fault patches the divider's schematic, which no
+  longer changes any simulation now that the divider is drawn: LVS
+  refuses the faulted schematic and the divider bench stops with an
+  error, not a failed row (tool notes: a listed cell with a layout is
+  simulated from its extraction). The fault must move to the layout.
+- strong_quad_margin in quad_headroom.toml read -44.8 mV at ss_n40C_1v62
+  with a -25 dBm tone: the 15 um loads' drop puts the quad below Vdsat
+  there (6.1, 6.7). Not mended.
+- mixer.toml and lo_divider.toml failed their spec check because the
+  blocks round the drawn cell were listed as cells without a layout.
+  They are now included as SPICE; both spec checks then pass
+  (``signoff run ... --only spec`` on the working tree after the run).
+- iq_phase_mismatch missed, as listed in ``signoff/pending`` (6.11).
+
+Every locked row was met in the spec check. The planted faults
+input_dc_block (macro), layout_bank_bit2 (lna_core.toml), divider_q_strap
+(lo_divider.toml) and bleed_replica (quad_headroom.toml) were caught.

@@ -145,7 +145,7 @@ All three configurations of that run ended in SIGNOFF PASS and `.ci/run` exited 
 
 On a machine of 2 cores the CPU time is about 46 minutes. Most of it is the model bench (about 6 minutes a corner, run again at every corner by the bleed fault), the chain (about 1.3 minutes a corner), rx_noise (about 0.9 minutes a corner), the 30 offset samples and the 30 I/Q mismatch samples (about 9 s each), and the divider bench (about 40 s a corner, run again at every corner by the divider fault).
 
-Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints: the I/Q phase mismatch on the extracted blocks, the two stretch rows of the receiver's noise estimate, missed since the divider drives the quads, and the modes, which are not built yet. The rx_noise bench's time-out at typical on the drawn blocks (design notes, 6.13) is not mended. The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction of the single-path macro; they were not run again for the quadrature path.
+Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints: the I/Q phase mismatch on the extracted blocks, the two stretch rows of the receiver's noise estimate, missed since the divider drives the quads, and the modes, which are not built yet. The last whole CI run, of commit 1e741c2, took 61.5 minutes and 232.8 CPU-minutes on 8 cores and ended in SIGNOFF FAIL: the rx_noise bench's time-out at typical on the drawn blocks, the divider_slave_clock fault (a schematic patch of a block that is now drawn), strong_quad_margin at -44.8 mV with the 15 um loads, and two configurations' listing of schematic blocks as cells, since mended (design notes, 6.13 and 6.14). The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction of the single-path macro; they were not run again for the quadrature path.
 
 ## Set-up and use
 
