@@ -6,10 +6,12 @@
 * the running LO, through chokes.
 .include fixture.sp
 
-* Every .ac and .noise solves its own operating point. At ff_n40C_1v98 the
-* default gmin stepping fails on each of them, and source stepping alone
-* failed on the first one, so dynamic gmin stepping is used.
-.option gminsteps=1
+* Every .ac and .noise solves its own operating point, and Newton from the
+* start values fails at nearly every phase. With the drawn mixers and divider
+* gmin stepping then takes about 3 s an operating point, and fails at a third
+* of them into true gmin stepping; source stepping alone takes 0.5 s
+* (design notes, rx_noise at typical on the drawn blocks).
+.option gminsteps=0
 
 * RF drive, 1 V differential EMF, for the conversion gain
 vrf_p erf_p 0 dc 0 ac 0.5

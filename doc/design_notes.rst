@@ -1474,3 +1474,123 @@ of the budget, and ended in SIGNOFF FAIL:
 Every locked row was met in the spec check. The planted faults
 input_dc_block (macro), layout_bank_bit2 (lna_core.toml), divider_q_strap
 (lo_divider.toml) and bleed_replica (quad_headroom.toml) were caught.
+
+6.15 The whole CI run of commit 55763ec
+---------------------------------------
+
+CI's run of commit 55763ec (8 cores) took 62.9 minutes of wall time and
+246.1 CPU-minutes and ended in SIGNOFF FAIL with three of the failures of
+6.14 still there: rx_noise ran past its 40-minute limit at tt_27C_1v80,
+the divider_slave_clock fault made the divider bench stop with an error
+(divider_noise_m: a noise density is not positive) and not fail a row,
+and strong_quad_margin read -44.8 mV at ss_n40C_1v62 with a -25 dBm
+tone. mixer.toml and lo_divider.toml passed their spec checks there.
+Mended in 6.16 to 6.18.
+
+6.16 Source stepping for the frozen phases
+------------------------------------------
+
+A hand run of rx_noise at tt_27C_1v80 on commit 55763ec, alone on its
+core (``signoff sim``, run rxn_tt), finished in 460 s of user CPU with the
+same figures as before (DSB noise figure 9.75 dB, flicker corner
+4.11 MHz). Its transfers log shows why each phase is slow: Newton from the
+start values failed at 270 of the 288 operating points, dynamic gmin
+stepping then took about 3 s each and failed at 81 of them into true gmin
+stepping, and the phases that needed it took 20 to 30 s. A deck of three
+of those phases took 83 s that way and 14 s with gmin stepping off, where
+ngspice goes straight to source stepping, which converged at every one
+(hand runs in one folder, optest). The time-out in CI's runs was not
+reproduced; CI's deck and log were not kept, so whether a phase fell
+through to a transient operating point there is not known.
+
+``benches/rx_noise.sp`` now sets ``gminsteps=0``. Every operating point
+of the transfers then came from Newton or from source stepping (source
+stepping at 270 of 288 at tt_27C_1v80 and at all 288 at ss_n40C_1v62 and
+ff_n40C_1v98, none at ss_85C_1v62), the bench took 286 s of CPU
+at tt_27C_1v80, 142 s at ss_85C_1v62, 327 s at ss_n40C_1v62 and 295 s at
+ff_n40C_1v98 (runs rxg_*), and its figures moved by no more than their
+last digit (9.7548 against 9.7546 dB at typical). A phase where source
+stepping failed too would fall to a transient operating point, which the
+bench counts as a failed run.
+
+6.17 The divider fault in the layout
+------------------------------------
+
+The divider is simulated from its extraction, so the divider_slave_clock
+fault now patches both the schematic and layout/lo_divider.tcl: the
+slave's clock gates are contacted from their other pads, which puts the
+holding pair on ck_p and the tracking pair on ck_n, the master's wiring.
+DRC and LVS of the faulted copy against its faulted schematic pass
+(``signoff run signoff/lo_divider.toml --only lvs,drc``), and the divider
+bench at tt_27C_1v80 reads divides_full = 0, divides_low = 0 and a start
+time of 15 ns, the bench's limit (run fault_div). A first try, which put
+both of the slave's clock gates on ck_p, still divided, with a phase
+error of -31.7 degrees (the same run folder, before); it was not kept.
+
+6.18 Load and bleed for the quad at -25 dBm
+-------------------------------------------
+
+With 15 um loads the quad sat 44.8 mV below Vdsat at ss_n40C_1v62 with a
+-25 dBm tone (schematic core, as the row runs, run qh15). The quad's
+margin moved steeply with the load's length, so each candidate was run
+at that corner and level (``signoff sim signoff/quad_headroom.toml chain
+--corner ss_n40C_1v62 --at prf=-25``, runs qhA to qhG); MNbleed sets the
+bleed reference (5 um is 25 uA, 0.40 mA of bleed a side):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load (um), MNbleed (um)
+     - Quad margin (mV)
+     - Quad headroom (%)
+     - gm margin (mV)
+   * - 15, 5
+     - -44.8
+     - 49.1
+     - 32.5
+   * - 14, 5
+     - -5.4
+     - 46.9
+     - 34.3
+   * - 15, 5.5
+     - 1.8
+     - 35.4
+     - 41.1
+   * - 14.5, 5.5
+     - 24.1
+     - 34.8
+     - 41.9
+   * - 14, 5.25
+     - 20.2
+     - 40.4
+     - 38.4
+   * - 13.5, 5.25
+     - 44.9
+     - 39.9
+     - 39.3
+   * - 13, 5
+     - 43.7
+     - 45.5
+     - 36.1
+   * - 14, 5.5
+     - 48.0
+     - 34.4
+     - 42.7
+   * - 13.5, 5
+     - 18.1
+     - 46.1
+     - 35.2
+
+14 um loads with MNbleed at 5.5 um (0.44 mA of bleed a side) gave the
+most margin, and quad_headroom.toml passed whole with them, but on the
+extracted blocks the chain at ff_n40C_1v98 then read 6.5 % dead time
+(the row allows 2 %; run ch_ff_n40C_1v98): with less current left in the
+quads a pair empties at the crossings there (Design review, finding 36).
+That choice was dropped. The bleed stays at 5 um (25 uA) and the loads
+are 13.5 um, in the schematic and the layout: the quad keeps 18.1 mV at
+ss_n40C_1v62 with -25 dBm and its current 46 % above its RF peak (the row
+asks 20 %). The mixer's own row reads 5.47 dB at ss_85C_1v62 (at least
+5.0; run mgH), so shorter loads would leave it no margin. On the
+extracted blocks the chain at ff_n40C_1v98 read no dead time and
+26.19 dB (run chH_ff). quad_headroom.toml and mixer.toml then passed
+whole (``signoff run``), the bleed fault caught.

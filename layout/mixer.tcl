@@ -27,7 +27,7 @@ set dummy_nf    2
 
 # resistors and square MIMs
 set load_rw     2.85
-set load_rl     15
+set load_rl     13.5
 set deg_w       5.73
 set deg_l       1.2
 set bias_w      0.35

@@ -18,12 +18,12 @@ C {devices/ipin.sym} -600 -500 0 0 {name=p8 lab=mix_vbleed}
 C {devices/iopin.sym} 1800 -450 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} 1800 -400 0 0 {name=p10 lab=vss}
 T {-- load --------------------------} -400 -800 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -700 0 0 {name=RLP W=2.85 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -700 0 0 {name=RLP W=2.85 L=13.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -730 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 400 -670 0 0 {name=l2 lab=bb_p}
 C {devices/lab_pin.sym} 380 -700 0 0 {name=l3 lab=vss}
 T {load, sets gain with the divider drive} 440 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -700 0 0 {name=RLN W=2.85 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -700 0 0 {name=RLN W=2.85 L=13.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -730 0 0 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 800 -670 0 0 {name=l5 lab=bb_n}
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l6 lab=vss}
