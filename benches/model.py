@@ -12,7 +12,10 @@ from keitrim import measure, model_fit
 from benches import common, model_params
 
 REFERENCE_DBM = -40.0             # the chain's level
-PLAN = (-3.0, 0.0, 2.0)           # transistor levels about the estimated P1dB, dB
+# transistor levels, dBm: the model's P1dB lay between -22.1 and -20.1 dBm at
+# the locked corners (design notes, 6.19), so these give drops of about 0.4
+# to 2 dB there; the loop below adds levels where they do not
+PLAN = (-24.0, -22.0, -20.0, -18.0)
 MORE = 2.0                        # each further level while the drop stays under 1.5 dB
 MAX_RUNS = 4
 SWEEP = [-50.0] + list(numpy.arange(-40.0, 0.01, 0.25))     # the model's swept levels, dBm
@@ -50,16 +53,13 @@ def model(corner):
     resonance = lna["resonances"][code]
     tank_gain = model_fit.rlc_gain(resonance, model_params.RF)
 
-    # level plan from the mixer alone
-    mixer_limits, mixer_start = model_params.mixer_limit(corner)
-    limits = model_params.lna_limits(lna, mixer_limits)
+    limits = model_params.lna_limits(lna)
     gm = model_params.transconductance(model_params.parameters(lna, mixer, limits), code)
-    estimate = model_fit.p1db_estimate(gm, tank_gain, limits)
 
     # transistors, stepped until the gain has dropped 1.5 dB
-    levels = [REFERENCE_DBM] + [round(max(estimate + offset, REFERENCE_DBM + 2), 2) for offset in PLAN]
+    levels = [REFERENCE_DBM] + list(PLAN)
     gains, start = stepped(corner, "stepped_transistors_1", levels, code)
-    starts = [mixer_start, start]
+    starts = [start]
     for run in range(2, MAX_RUNS + 1):
         drops = gains[0] - numpy.array(gains)
         deep = drops >= model_fit.MIN_DROP_DB
@@ -99,7 +99,6 @@ def model(corner):
         "gain_model_db": model_gain,
         "gain_error_db": abs(model_gain - gains[0]),
         "p1db_dbm": p1db,
-        "p1db_estimate_dbm": estimate,
         "p1db_check_drop_db": gains[0] - check[0],
         "divider_start_ns": 1e9 * max(starts),
         "vlim_mv": 1e3 * limits.vlim,

@@ -116,26 +116,9 @@ def mixer(corner):
     }
 
 
-def mixer_limit(corner):
-    """Tank voltage at which the mixer alone limits, from a stepped tank tone: the level plan's estimate,
-    and the time at which the divider first divided."""
-    levels = [0.01, 0.1, 0.2, 0.3, 0.4, 0.5, 0.65, 0.8]      # differential tank amplitude, V
-    decibels = [20 * math.log10(level) for level in levels]
-    steps = model_fit.schedule(decibels, FIRST, SETTLE, STEP_WINDOW)
-    points = model_fit.envelope(steps, lambda db: 0.5 * 10 ** (db / 20), RAMP)
-    common.ngspice(corner, "mixer_stepped", common.deck(
-        corner, "benches/mixer_stepped.sp", {"frf": RF, "tstop": steps[-1].window[1] + TAIL}, extra=[pwl(points)]))
-    start = divider_start(corner.folder / "divider", steps[0].window[0])
-    gains = stepped_gains(corner.folder / "stepped", steps, lambda db: 10 ** (db / 20))
-    drops = gains[0] - numpy.array(gains)
-    limits = model_fit.fit_limit(levels[1:], drops[1:], 1.0, 1.0, 1e9, LNA_KNEE, reference=levels[0], enough=0.0)
-    return limits, start
-
-
-def lna_limits(lna_part, mixer_limits=None):
-    """The model's limits: the LNA's from its bias current, the mixer's as given (or wide)."""
-    vlim, pmix = (mixer_limits.vlim, mixer_limits.pmix) if mixer_limits else (10.0, 1.0)
-    return model_fit.Limits(ilna=LNA_SWING * lna_part["lna_current"], plna=LNA_KNEE, vlim=vlim, pmix=pmix)
+def lna_limits(lna_part):
+    """The model's limits before the fit: the LNA's from its bias current, the mixer's wide."""
+    return model_fit.Limits(ilna=LNA_SWING * lna_part["lna_current"], plna=LNA_KNEE, vlim=10.0, pmix=1.0)
 
 
 # ----------------------------------------------------------------------------

@@ -1519,7 +1519,8 @@ bench counts as a failed run.
 The divider is simulated from its extraction, so the divider_slave_clock
 fault now patches both the schematic and layout/lo_divider.tcl: the
 slave's clock gates are contacted from their other pads, which puts the
-holding pair on ck_p and the tracking pair on ck_n, the master's wiring.
+clock device of its tracking pair on ck_p and that of its holding pair on
+ck_n, the master's wiring.
 DRC and LVS of the faulted copy against its faulted schematic pass
 (``signoff run signoff/lo_divider.toml --only lvs,drc``), and the divider
 bench at tt_27C_1v80 reads divides_full = 0, divides_low = 0 and a start

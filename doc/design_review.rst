@@ -582,7 +582,8 @@ and stand in ``signoff/pending``.
      - serious
      - A loss budget at ss_85C_1v62 (design notes 6.9); the mixer's row
        in ``signoff/mixer.toml`` drives its quads from lo_divider; the
-       mixer's loads grew from 10 to 15 um, the first mixer layout was
+       mixer's loads grew from 10 to 15 um, then came back to 13.5 um for
+       the quad's margin at -25 dBm (6.18); the first mixer layout was
        redrawn for less wiring capacitance and the LO wire loads were set
        from a floorplan (6.1, 6.3, 6.4).
      - Row mixer_gain at the four corners of its configuration; the chain

@@ -237,18 +237,3 @@ def envelope(steps, amplitude, ramp) -> list[tuple[float, float]]:
 def dbm_amplitude(prf):
     """Available input amplitude (each side's EMF) of prf dBm from 100 ohm differential."""
     return math.sqrt(2 * 100 * 1e-3 * 10 ** (_number("prf", prf) / 10))
-
-
-def p1db_estimate(gm, tank_gain, limits, low=-60.0, high=10.0) -> float:
-    """Input level, in dBm, at which model_drop_db reaches 1 dB, by bisection."""
-    def drop(level):
-        return float(model_drop_db(dbm_amplitude(level), gm, tank_gain, limits)[0])
-    if drop(low) >= P1DB_DROP_DB or drop(high) < P1DB_DROP_DB:
-        raise MeasureError(f"p1db_estimate: no 1 dB drop between {low} and {high} dBm")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if drop(middle) < P1DB_DROP_DB:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)

@@ -179,12 +179,6 @@ def test_p1db_garbled(levels, gains):
         model_fit.p1db(levels, gains)
 
 
-def test_p1db_estimate_is_the_one_db_point():
-    level = model_fit.p1db_estimate(0.06, 7.0, LIMITS)
-    drop = model_fit.model_drop_db(model_fit.dbm_amplitude(level), 0.06, 7.0, LIMITS)[0]
-    assert drop == pytest.approx(1.0, abs=1e-6)
-
-
 def test_dbm_amplitude():
     # -40 dBm into 100 ohm: 4.47 mV across the matched load
     assert model_fit.dbm_amplitude(-40) == pytest.approx(4.4721e-3, rel=1e-4)

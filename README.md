@@ -112,7 +112,7 @@ The drawn core has its own configuration, `signoff/lna_core.toml`, in which it p
 
 The mixer cell and the divider have their own configurations, `signoff/mixer.toml` and `signoff/lo_divider.toml`, with the same four corners: each passes DRC, LVS and extraction, and holds one row on that block alone, with bias and the other block as schematics. The mixer's row is its conversion gain from the tank to the baseband, lesser of I and Q, with its quads driven by lo_divider and its rated baseband load: at least 5.0 dB. The divider's row is the phase of Q against I at the LO at the quads of both mixers: within 0.5 degree. A planted layout fault of the divider, q_p's coupling MIM fed from the far end of a 190 um strap (`tests/faults/divider_q_strap.patch`), passes DRC and LVS and fails the phase row.
 
-Three planted circuit faults are run: the input DC blocks at a quarter of their capacitance (`tests/faults/input_dc_block.patch`) fail input_match, and the slave latch's clock pair wired as the master's (`tests/faults/divider_slave_clock.patch`) stops the divider and fails divider_input, both in the macro's configuration; the bleed replica drawn at half a finger, which doubles the bleed (`tests/faults/bleed_replica.patch`), leaves the quad's mean current below the peak of its RF signal current at -25 dBm and fails strong_quad_headroom in `signoff/quad_headroom.toml`. That fault once reran the model bench at every corner to fail input_p1db, about 14 CPU-minutes a corner with the drawn mixers (design notes, 6.12).
+Three planted circuit faults are run: the input DC blocks at a quarter of their capacitance (`tests/faults/input_dc_block.patch`) fail input_match, and the slave latch's clock pair wired as the master's, in the divider's schematic and its layout alike (`tests/faults/divider_slave_clock.patch`), stops the divider and fails divider_input, both in the macro's configuration; the bleed replica drawn at half a finger, which doubles the bleed (`tests/faults/bleed_replica.patch`), leaves the quad's mean current below the peak of its RF signal current at -25 dBm and fails strong_quad_headroom in `signoff/quad_headroom.toml`. That fault once reran the model bench at every corner to fail input_p1db, about 14 CPU-minutes a corner with the drawn mixers (design notes, 6.12).
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 ![The mixer cell as drawn](doc/mixer_layout.png)
