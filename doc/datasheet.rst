@@ -393,7 +393,7 @@ each LO net.
      - the project's, with resistance and capacitance
    * - mixer (both instances)
      - ``layout/mixer.tcl``
-     - 5,202
+     - 5,174
      - signoff's, capacitance only, one device a finger
    * - lo_divider
      - ``layout/lo_divider.tcl``

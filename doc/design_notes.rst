@@ -751,6 +751,8 @@ run of the mixer alone, which costs about a minute. With the tanh LNA of
 chain before the gain had dropped 1.5 dB (run dev_model2). With the
 limits of 4.1 the estimate lay within 0.2 dB, and one run of three levels
 was enough (run dev_model4).
+The mixer's stepped run was later dropped for a fixed plan of levels
+(6.19).
 
 4.3 Repeated time points in the model's sweep
 ---------------------------------------------
@@ -1595,3 +1597,52 @@ asks 20 %). The mixer's own row reads 5.47 dB at ss_85C_1v62 (at least
 extracted blocks the chain at ff_n40C_1v98 read no dead time and
 26.19 dB (run chH_ff). quad_headroom.toml and mixer.toml then passed
 whole (``signoff run``), the bleed fault caught.
+
+6.19 The model bench's level plan
+---------------------------------
+
+In CI's run of commit 94179f3 the model bench took about 19 minutes a
+corner with eight jobs sharing the cores; at tt_27C_1v80 the stepped run
+of the mixer alone took 435 s of that, the stepped run of the transistor
+chain 392 s, the check at the model's P1dB 133 s and the mixer's
+characterisation 101 s (times between the files that each step wrote).
+The mixer's stepped run served only to plan the chain's levels about an
+estimated P1dB (4.2): the fit that sets the model's limit uses the
+chain's drops alone. That run's estimates lay 0.4 to 0.6 dB above the
+model's P1dB, which read -20.13 to -22.10 dBm over the four corners.
+
+The chain is now stepped at fixed levels, -24, -22, -20 and -18 dBm, and
+the bench's loop still adds levels where the gain drops less than
+1.5 dB or fewer than three drops reach 0.3 dB. Hand runs on commit
+94179f3 with this plan (runs mp_*, ``signoff sim``, one corner each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drops at the four levels (dB)
+     - P1dB (dBm), before
+     - Check drop (dB)
+     - CPU (s)
+   * - tt_27C_1v80
+     - 0.45, 0.71, 1.12, 1.73
+     - -20.58, -20.57
+     - 0.954
+     - 761
+   * - ss_85C_1v62
+     - 0.42, 0.66, 1.03, 1.57
+     - -20.14, -20.13
+     - 0.997
+     - 733
+   * - ff_n40C_1v98
+     - 0.65, 1.00, 1.50, 2.23
+     - -21.96, -22.10
+     - 1.024
+     - 752
+
+One run of the chain was enough at each, the model's P1dB moved by at
+most 0.14 dB and the gain agreement by at most 0.007 dB. The bench's
+p1db_estimate_dbm figure, the mixer's stepped deck and the estimate's
+function are gone. At ss_85C_1v62 the largest drop, 1.57 dB, is close to
+the 1.5 dB the loop asks; a corner that falls short gets two more levels
+from the loop, about 3 minutes more.

@@ -316,7 +316,8 @@ fault (Design review, findings 20 to 22). Runs named ``dev_*`` and
        tanh is softer than a quad that cuts off.
      - serious
      - The transistor chain is stepped until its gain has dropped 1.5 dB,
-       around a P1dB estimated from the mixer alone; the fit uses drops of
+       from a fixed plan of four levels about the P1dB (first about a P1dB
+       estimated from the mixer alone; design notes 6.19); the fit uses drops of
        0.3 dB or more, and fits the knee of the mixer's limit as well as
        its level (design notes 4.1, 4.2). The transistor chain is run
        again at the model's P1dB; a goal holds its drop between 0.5 and
@@ -353,9 +354,9 @@ fault (Design review, findings 20 to 22). Runs named ``dev_*`` and
        hours of CPU.
      - minor
      - The trim bench runs the model's small-signal part alone. The
-       model bench steps the transistor chain once, at three levels
-       planned from the mixer alone, and runs one more level at the
-       model's P1dB; the long bench has its minutes set.
+       model bench steps the transistor chain once, at four fixed levels
+       (design notes 6.19), and runs one more level at the model's P1dB;
+       the long bench has its minutes set.
      - CI wall time.
      - Measured (CI, commit 5912b87, 8 cores): the spec check took 82
        minutes and the faults check 32, most of it the model bench's

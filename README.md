@@ -7,7 +7,7 @@ Every block is on transistors. Three blocks are drawn in Magic, each by one Tcl 
 | Block | Drawn by | Area | Simulated from |
 |---|---|---|---|
 | lna_core | `layout/lna_core.tcl` | 14,191 um2 | the project's extraction with resistance and capacitance |
-| mixer (both instances) | `layout/mixer.tcl` | 5,202 um2 | signoff's extraction, capacitance only, one device a finger |
+| mixer (both instances) | `layout/mixer.tcl` | 5,174 um2 | signoff's extraction, capacitance only, one device a finger |
 | lo_divider | `layout/lo_divider.tcl` | 6,441 um2 | signoff's extraction, capacitance only, one device a finger |
 | lna_input, bias | xschem only | | their schematics |
 
