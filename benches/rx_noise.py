@@ -45,9 +45,10 @@ Approximations
     gm drain does not dip at the crossings as it does in the transient. The
     estimated conversion gain is about 0.5 dB above the chain's.
   - The quad gates cross in about 25 ps, so 16 phases can miss every
-    crossing and lose the quad's flicker noise. 64 phases are used. At
-    typical, 128 phases or a shift of the 64 by half a step move the noise
-    figure by 0.03 dB or less and the flicker corner by up to 11 %.
+    crossing and lose the quad's flicker noise. 32 phases are used (PHASES
+    in keitrim/rx_noise.py): on the schematic at typical, 64 phases moved
+    the noise figure by 0.05 dB, and 128 phases or a shift of 64 by half a
+    step by 0.03 dB or less and the flicker corner by up to 11 %.
   - The schematic has no mismatch, so the switching is balanced and the
     baseband noise of the gm pair, its gate resistors and the bleed cancels
     at the quad. A duty error D lets (2D - 1)^2 of it through.

@@ -7,11 +7,12 @@
 .include fixture.sp
 
 * Every .ac and .noise solves its own operating point, and Newton from the
-* start values fails at nearly every phase. With the drawn mixers and divider
-* gmin stepping then takes about 3 s an operating point, and fails at a third
-* of them into true gmin stepping; source stepping alone takes 0.5 s
-* (design notes, rx_noise at typical on the drawn blocks).
-.option gminsteps=0
+* start values fails at nearly every phase. ngspice's own order follows:
+* dynamic gmin stepping, then source stepping. Either one alone fails at
+* some phases of the drawn blocks, and a phase where both fail falls to a
+* transient operating point, in which the 1 kH chokes do not hold their
+* nodes; the driver counts that as a failed run (design notes, rx_noise's
+* operating points on the drawn blocks).
 
 * RF drive, 1 V differential EMF, for the conversion gain
 vrf_p erf_p 0 dc 0 ac 0.5

@@ -1646,3 +1646,79 @@ p1db_estimate_dbm figure, the mixer's stepped deck and the estimate's
 function are gone. At ss_85C_1v62 the largest drop, 1.57 dB, is close to
 the 1.5 dB the loop asks; a corner that falls short gets two more levels
 from the loop, about 3 minutes more.
+
+6.20 rx_noise's operating points on the drawn blocks
+----------------------------------------------------
+
+CI's run of commit ca1d9a8 (stopped by hand, see 6.21) ran rx_noise at
+tt_27C_1v80 for more than 17 minutes and had written 10 of its 32 phases:
+at phases 2, 3 and 9 each .ac took about 50 s. A deck of phase 2's first
+.ac alone (hand runs in one folder, rxn) showed why: with ``gminsteps=0``
+(6.16) source stepping failed and ngspice fell to a transient operating
+point, 50 s of CPU. That point is not the frozen phase: the transient
+runs 10 us, and through the 1 kH chokes the held nodes do not follow
+their sources in that time. The divider's master output m_p read 1.19 V
+there against the 1.80 V held, and the transfer from the quad's input
+current to the baseband read 1042 against 2745 ohm at 1.26 kHz with the
+operating point that dynamic gmin stepping found in 0.4 s, which holds
+every node at its source. The bench counts a transient operating point
+as a failed run (``benches/common.py``), so the run would have failed at
+typical. CI's run of commit 94179f3 had passed on the same deck with the
+figures below; the cause of the difference was not found (the order of
+the extracted netlists between builds is one candidate, not checked).
+
+Cause: either stepping alone fails at some phases of the drawn blocks:
+source stepping at typical, and dynamic gmin stepping at a third of the
+phases at ff_n40C_1v98. Fix: ``benches/rx_noise.sp`` no longer sets
+``gminsteps=0``, so ngspice's own order runs, dynamic gmin stepping, then
+true gmin stepping, then source stepping, and a phase falls to a
+transient operating point only when all three fail. A run of the bench
+at all four corners on the working tree after commit ca1d9a8
+(``signoff sim`` of all four corners at once, run rxd, the machine
+otherwise idle) met no transient
+operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dynamic gmin done / failed
+     - Then true gmin / source stepping
+     - Wall (min)
+     - DSB NF (dB)
+     - Flicker corner (MHz)
+   * - tt_27C_1v80
+     - 81 / 27
+     - 27 / 0
+     - 3.3
+     - 9.87
+     - 4.29
+   * - ss_85C_1v62
+     - 0 / 0 (Newton at every point)
+     - 0 / 0
+     - 1.7
+     - 13.04
+     - 6.57
+   * - ss_n40C_1v62
+     - 261 / 27
+     - 0 / 27
+     - 5.0
+     - 8.72
+     - 3.63
+   * - ff_n40C_1v98
+     - 189 / 99
+     - 99 / 0
+     - 13.5
+     - 6.75
+     - 2.17
+
+Of the transfers deck's 288 operating points a corner; the others came
+from Newton. The noise figures are those of CI's run of commit 94179f3
+to the two decimals kept from it (9.87, 13.04, 8.72 and 6.75 dB), and so
+are its flicker corners at ss_85C_1v62 and ff_n40C_1v98 (6.57 and
+2.17 MHz), and the bench took 23.0 CPU-minutes in all,
+against 17.0 in that run: true gmin stepping at ff_n40C_1v98 is slow
+(about 1 minute a phase where it is needed), where source stepping took
+295 s for that whole corner (6.16). The better mend, still open, is the
+one of 6.13: find each phase's operating point once, not once an
+analysis.
