@@ -21,15 +21,18 @@ LIMITS = ROOT / "signoff" / "keitrimreceiver.limits.toml"
 OUT = ROOT / "doc" / "characteristics.rst"
 CORNERS = ("tt_27C_1v80", "ss_85C_1v62", "ss_n40C_1v62", "ff_n40C_1v98")
 
+# the LNA core from the project's extraction, the mixers and the divider from
+# signoff's capacitance-only extraction, the input network and bias as schematics
+DRAWN = "core: project's extraction; mixers, divider: signoff's, C only"
 SOURCES = {
     "trim.loss_db": "trim procedure on the model; extracted LNA AC",
-    "model.gain_error_db": "model against transistors",
+    "model.gain_error_db": f"model against transistors ({DRAWN})",
     "model.p1db_dbm": "model",
-    "offset.offset_mv": "transistors, project's extraction, mismatch",
-    "rx_noise.nf_dsb_db": "transistors, project's extraction (estimate)",
-    "rx_noise.flicker_corner_mhz": "transistors, project's extraction (estimate)",
+    "offset.offset_mv": f"transistors with mismatch ({DRAWN})",
+    "rx_noise.nf_dsb_db": f"transistors, estimate ({DRAWN})",
+    "rx_noise.flicker_corner_mhz": f"transistors, estimate ({DRAWN})",
 }
-SOURCE = "transistors, project's extraction"
+SOURCE = f"transistors ({DRAWN})"
 
 
 def limit_text(row):

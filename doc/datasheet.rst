@@ -113,12 +113,8 @@ capacitors, for the least gain and the most noise (ss_85C_1v62); slow at
 (ss_n40C_1v62); fast at -40 C and 1.98 V with high passives, for the most
 gain (ff_n40C_1v98). The table gives each
 row's worst figure at each corner, from the whole sign-off run of commit
-177f78c on a clean clone by .ci/run on 2026-12-23, whose run folders are
-build/signoff/keitrimreceiver/spec/BENCH/CORNER. That run simulated the
-mixers and the divider from their schematics, before they were drawn, with
-10 um mixer loads and 30 fF LO wire loads; the figures on the drawn blocks
-(spec check of the run of commit 1e741c2) are in the README, and these
-tables have not been redrawn from them. In every transistor
+1a9ddd9 on a clean clone by .ci/run on 2026-12-24, whose run folders are
+build/signoff/keitrimreceiver/spec/BENCH/CORNER. In every transistor
 figure the LNA core is simulated from the project's extraction with
 resistance and capacitance, the mixers and the divider from signoff's
 capacitance-only extraction (section 8), and the input network and bias
@@ -155,41 +151,43 @@ limit and knee fitted at each corner.
      - Mixer knee
    * - tt_27C_1v80
      - 3
-     - 22.58
-     - 22.62
-     - -20.03
-     - 0.973
-     - 420
-     - 1.3
+     - 23.07
+     - 23.10
+     - -20.58
+     - 0.955
+     - 460
+     - 1.1
    * - ss_85C_1v62
      - 5
-     - 19.51
-     - 19.52
-     - -19.81
-     - 1.014
-     - 387
-     - 1.2
+     - 19.94
+     - 19.94
+     - -20.14
+     - 0.997
+     - 405
+     - 1.1
    * - ss_n40C_1v62
      - 1
-     - 23.20
-     - 23.31
-     - -20.16
-     - 0.932
-     - 454
+     - 24.06
+     - 24.16
+     - -20.96
+     - 0.979
+     - 421
      - 1.2
    * - ff_n40C_1v98
      - 1
-     - 25.43
-     - 25.55
-     - -21.06
-     - 0.967
-     - 480
-     - 1.2
+     - 26.19
+     - 26.34
+     - -21.96
+     - 1.024
+     - 481
+     - 1.1
 
 The quadrature path's rows are the project's own. The table gives their
-figures at each corner from the same run; the mismatch rows run at
-typical on 30 fixed-seed samples of the schematic divider and mixers, with
-the tank tone from the bench, since the LNA is common to I and Q.
+figures at each corner from the same run, on the extracted core, mixers
+and divider; the mismatch rows run at typical on the 30 fixed-seed
+samples of the whole macro that the offset row uses, each finger of the
+drawn blocks with its own mismatch draw, with a -40 dBm tone at the
+input.
 
 .. list-table::
    :header-rows: 1
@@ -203,16 +201,16 @@ the tank tone from the bench, since the LNA is common to I and Q.
      - ff_n40C_1v98
    * - image_rejection (dB)
      - at least 30
-     - 64.6
-     - 71.0
-     - 61.7
-     - 64.2
+     - 57.7
+     - 62.1
+     - 57.9
+     - 57.4
    * - iq_phase_error, Q against I less 90 (deg)
      - -0.5 to 0.5
-     - -0.067
-     - -0.032
-     - -0.092
-     - -0.066
+     - -0.147
+     - -0.089
+     - -0.145
+     - -0.148
    * - quad_dead_time (%)
      - at most 2
      - 0
@@ -221,10 +219,10 @@ the tank tone from the bench, since the LNA is common to I and Q.
      - 0
    * - divider_start, worst of four seeds (ns)
      - at most 10
-     - 0.38
-     - 0.49
-     - 0.39
-     - 0.38
+     - 0.40
+     - 0.50
+     - 0.41
+     - 0.40
    * - divider_input, divider_input_margin
      - divides
      - divides
@@ -233,25 +231,25 @@ the tank tone from the bench, since the LNA is common to I and Q.
      - divides
    * - divider_speed (GHz)
      - at least 6.5 at ss_85C_1v62
+     -
      - 10 or more
-     - 10 or more
-     - 10 or more
-     - 10 or more
+     -
+     -
    * - iq_phase_mismatch, 3 sigma (deg)
      - -2 to 2
-     - -1.90
+     - -2.82, missed (mean -0.29, sigma 0.85)
      -
      -
      -
    * - iq_gain_mismatch, 3 sigma (dB)
      - -0.3 to 0.3
-     - 0.250
+     - 0.215 (mean 0.017, sigma 0.066)
      -
      -
      -
    * - iq_image_mismatch, least sample (dB)
      - at least 30
-     - 38.0
+     - 33.5
      -
      -
      -
@@ -348,7 +346,7 @@ its run folder, and ``make model-params RUN=build/signoff/keitrimreceiver
 NAME="CI run of commit X"`` gathers a whole run's into
 ``model/params/CORNER.spice``, which are committed with the run named in
 their first lines. The committed sets come from the CI run of commit
-177f78c.
+1a9ddd9.
 
 The model leaves out what the system figures do not need. Its tank is one
 resonance fitted within 3 dB of each code's peak, so its gain far from

@@ -1289,6 +1289,12 @@ the final sizes (hand ``signoff sim`` runs, before the whole CI run):
      - 20.48 dB, 2.48 dB over the 18 dB row
      - chg_ss_85C_1v62
 
+The loads then came back from 15 to 13.5 um for the quad's margin at
+-25 dBm (6.18). With them, CI's run of commit 1a9ddd9 reads at
+ss_85C_1v62: 15.69 dB of LNA gain into the two mixers, the mixer's own
+row 5.47 dB (extracted mixers and divider), and the chain 19.95 dB,
+1.95 dB over the 18 dB row.
+
 The gain step's normal state (architecture, modes) is not built.
 
 6.10 Start of the divider in each bench
@@ -1722,3 +1728,47 @@ against 17.0 in that run: true gmin stepping at ff_n40C_1v98 is slow
 295 s for that whole corner (6.16). The better mend, still open, is the
 one of 6.13: find each phase's operating point once, not once an
 analysis.
+
+6.21 CI's time against the budget
+---------------------------------
+
+The budget is 30 minutes of wall time and 150 CPU-minutes for the whole
+``.ci/run`` on 8 cores (architecture, CI's time). CI's run of commit
+94179f3 took 31.7 minutes and 208.9 CPU-minutes, most of it the model
+bench (76.9 CPU-minutes) and the 30 offset samples (56.3). Three cuts
+were tried after it:
+
+- The model bench's fixed level plan (6.19), which drops the mixer's
+  stepped run: kept.
+- A time-step ceiling of 8 ps in place of 4 ps in the offset deck, on two
+  samples of CI's run of commit ca1d9a8 (hand runs in one folder,
+  ostep, alone on their cores): the samples took 53 and 66 s of CPU
+  against 104 and 95 s, and their offsets moved by 0.004 mV at most, but
+  the I/Q phase error moved by -0.13 degree in both (0.767 to 0.637 and
+  0.384 to 0.249 degree) and the gain error by up to 0.003 dB. With 2 ps
+  the first sample read 0.795 degree in 149 s, so 4 ps is within about
+  0.03 degree of the finer step and 8 ps is not: rejected, since the
+  phase row is the one already missed.
+- A 25 ns window in place of one whole 50 ns IF period in the offset
+  post, on two samples in an earlier session (the runs were not kept):
+  the phase error moved by 0.15 degree and the gain error by 0.02 to
+  0.04 dB. Rejected.
+
+CI's run of commit ca1d9a8 was stopped by hand after about 30 minutes,
+at the rx_noise failure of 6.20. CI's run of commit 1a9ddd9, with the rx_noise
+mend, took 27.1 minutes of wall time and 148.8 CPU-minutes (the macro's
+configuration 23.0 and 135.0, lna_core.toml 1.6 and 7.5, lo_divider.toml
+0.2 and 0.8, mixer.toml 0.8 and 3.2, quad_headroom.toml 0.7 and 1.5,
+build 0.2 and 0.2, tests 0.6 and 0.6), within the budget. From the run
+folders' file times, with eight runs sharing the cores, the model bench
+took 40.8 minutes over its four corners, the offset samples 40.1,
+rx_noise 21.2, the chain 9.5, trim 6.2, the divider 5.0 and its speed
+sweep 2.7; the faults check took 93 s of wall time.
+
+The margin is small: the same benches' CPU time moves with how many runs
+share the cores (the offset samples took 56.3 CPU-minutes in the run of
+94179f3 and 40.1 in this one, with the same deck), so a run may pass
+150 CPU-minutes. The next cut, if one is needed, is the open mend of
+6.13 and 6.20, one operating point a phase in rx_noise, and the trim
+bench's repeat of the mixer's characterisation that the model bench
+also runs (about 90 s a corner).

@@ -550,7 +550,7 @@ Review of the drawn mixers and divider
 The mixer cell and lo_divider are drawn (Design review, findings 32 to
 36) and the macro's configuration simulates them from signoff's
 capacitance-only extraction, with the project's extraction of lna_core.
-"CI" is the whole ``.ci/run`` on a clean clone of commit 1e741c2; hand
+"CI" is the whole ``.ci/run`` on a clean clone of commit 1a9ddd9; hand
 runs are named in the design notes (section 6). Findings 30 and 31
 belong to the modes (power-down and the gain step), which are not built
 and stand in ``signoff/pending``.
@@ -589,8 +589,8 @@ and stand in ``signoff/pending``.
        from a floorplan (6.1, 6.3, 6.4).
      - Row mixer_gain at the four corners of its configuration; the chain
        prints lna_gain_db, gain_i_db and gain_q_db at every corner (CI).
-     - Met (CI): the mixer's row reads 6.02 dB or more, and the chain
-       20.48 dB at ss_85C_1v62, 2.48 dB over the 18 dB row, on the
+     - Met (CI): the mixer's row reads 5.47 dB or more, and the chain
+       19.95 dB at ss_85C_1v62, 1.95 dB over the 18 dB row, on the
        extracted core, mixers and divider.
    * - 33
      - CI's CPU time would pass 150 minutes with two extracted mixers and
@@ -599,9 +599,13 @@ and stand in ``signoff/pending``.
      - Each bench timed at one corner before the whole run (design notes
        6.12); offset and I/Q figures from one set of 30 samples; the bleed
        fault moved off the model bench; the divider's speed sweep at its
-       row's corner only; ngspice's default reltol in the macro's benches.
+       row's corner only; ngspice's default reltol in the macro's benches;
+       the model bench's fixed level plan (6.19); rx_noise's stepping
+       order, which ends its slow phases at typical (6.20).
      - The CPU table that .ci/run prints.
-     - See design notes 6.12 for the whole run's time.
+     - Met (CI): 27.1 minutes of wall time and 148.8 CPU-minutes on 8
+       cores, within 30 and 150, with 1.2 CPU-minutes to spare, less than
+       the spread between runs (design notes 6.21).
    * - 34
      - Layout keys move the offset and I/Q mismatch rows onto the
        extracted blocks.
@@ -612,7 +616,7 @@ and stand in ``signoff/pending``.
      - Rows output_offset, iq_phase_mismatch, iq_gain_mismatch and
        iq_image_mismatch (CI); run off_sch_final.
      - Offset, gain and image rejection met (CI). The phase row is missed
-       at -2.92 degrees at 3 sigma (2.04 on the schematic) and stands in
+       at -2.82 degrees at 3 sigma (2.04 on the schematic) and stands in
        ``signoff/pending`` with three recorded attempts.
    * - 35
      - Every bench that holds the divider starts from its symmetric
@@ -624,7 +628,7 @@ and stand in ``signoff/pending``.
      - chain, offset, model, rx_noise, mixer_gain, divider_phase, divider
        and divider_speed (CI); tests of the post scripts
        (tests/test_iq_posts.py).
-     - Met (CI): the extracted divider divides from 0.25 to 0.50 ns.
+     - Met (CI): the extracted divider divides from 0.24 to 0.50 ns.
    * - 36
      - Make-before-break quad drive, measured.
      - serious for the quadrature path's LO chain
@@ -639,7 +643,10 @@ and stand in ``signoff/pending``.
 
 The drawn divider's own row (``signoff/lo_divider.toml``) holds the phase
 of Q against I at the quads of both mixers within 0.5 degree; it reads
--0.19 to -0.24 degree. Its planted layout fault, q_p's coupling MIM fed
-from the far end of a 190 um strap (``tests/faults/divider_q_strap.patch``),
-passes DRC and LVS and moves that phase to +4.0 degrees at tt_27C_1v80
-(hand run), which the faults check must see fail.
+-0.23 to -0.27 degree (CI). Its planted layout fault, q_p's coupling MIM
+fed from the far end of a 190 um strap
+(``tests/faults/divider_q_strap.patch``), passes DRC and LVS and moves that
+phase to +4.0 degrees at tt_27C_1v80 (hand run); the faults check saw the
+row fail (CI). The macro's layout fault, divider_slave_clock, the slave's
+clock pair wired as the master's in the divider's schematic and layout
+alike, stops the divider and fails divider_input (CI).

@@ -35,84 +35,84 @@ The project's extraction of lna_core (`make extraction`, `layout/reduce_extracti
 
 ## Results
 
-Each figure below is the worst over the corners that its row runs at, from the spec check of CI's whole run on a clean clone of commit 1e741c2 on 2026-12-23 (`.ci/run`), whose run folders are build/signoff/keitrimreceiver/spec/BENCH/CORNER. That run did not end in SIGNOFF PASS: its rx_noise bench ran past its 40-minute limit at tt_27C_1v80 (design notes, 6.13), so the rx_noise figures below are of the other three corners. In that run lna_core is the project's extraction, the mixers and the divider are signoff's capacitance-only extraction, and lna_input and bias are schematics. The conversion gain is the lesser of the I and Q outputs.
+Each figure below is the worst over the corners that its row runs at, from CI's whole run on a clean clone of commit 1a9ddd9 on 2026-12-24 (`.ci/run`, 8 cores), whose run folders are build/signoff/<configuration>/spec/BENCH/CORNER. In that run lna_core is the project's extraction, the mixers and the divider are signoff's capacitance-only extraction, and lna_input and bias are schematics; signoff's table marks every row of the macro "met on the schematic", and its notes name lna_input and bias as simulated from their SPICE netlists with no layout. The conversion gain is the lesser of the I and Q outputs. The macro's configuration ended in SIGNOFF OPEN, with iq_phase_mismatch its only failed item and that item listed in `signoff/pending`; the other four configurations ended in SIGNOFF PASS, and `.ci/run` exited 0.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| conversion_gain_typical | at least 18 dB | 23.54 dB | tt_27C_1v80 |
-| conversion_gain | at least 18 dB | 20.48 dB | ss_85C_1v62 |
+| conversion_gain_typical | at least 18 dB | 23.07 dB | tt_27C_1v80 |
+| conversion_gain | at least 18 dB | 19.95 dB | ss_85C_1v62 |
 | lna_noise_figure | at most 4.5 dB | 3.19 dB | ss_85C_1v62 |
 | input_match | at most -8 dB | -16.24 dB | ff_n40C_1v98 |
 | lna_flatness | at most 2.5 dB | 0.93 dB | ff_n40C_1v98 at -40 C, 1.98 V |
 | tank_monotonic | at least 1 MHz | 49.4 MHz | ss_n40C_1v62 |
-| trim_accuracy | at most 0.3 dB | 0.044 dB (code 4 against the best, 5) | ss_85C_1v62 |
-| model_gain_agreement | at most 1 dB | 0.160 dB | ff_n40C_1v98 |
-| input_p1db (model) | at least -25 dBm | -22.32 dBm | ff_n40C_1v98 |
-| output_offset (the worse of I and Q) | -50 to 50 mV, 3 sigma | 40.2 mV (mean 3.4 mV, sigma 12.3 mV, 30 samples) | tt_27C_1v80 |
-| supply_power | at most 24 mW | 21.43 mW | tt_27C_1v80 (the row's corner; 24.87 mW at ff_n40C_1v98) |
-| rx_noise_figure_dsb (stretch, estimate) | at most 8 dB | 12.97 dB, missed | ss_85C_1v62 |
-| flicker_corner (stretch, estimate) | at most 1 MHz | 6.42 MHz, missed | ss_85C_1v62 |
+| trim_accuracy | at most 0.3 dB | 0.047 dB (code 4 against the best, 5) | ss_85C_1v62 |
+| model_gain_agreement | at most 1 dB | 0.154 dB | ff_n40C_1v98 |
+| input_p1db (model) | at least -25 dBm | -21.96 dBm | ff_n40C_1v98 |
+| output_offset (the worse of I and Q) | -50 to 50 mV, 3 sigma | -37.6 mV (mean -1.8 mV, sigma 11.9 mV, 30 samples) | tt_27C_1v80 |
+| supply_power | at most 24 mW | 21.44 mW | tt_27C_1v80 (the row's corner; 24.88 mW at ff_n40C_1v98) |
+| rx_noise_figure_dsb (stretch, estimate) | at most 8 dB | 13.04 dB, missed | ss_85C_1v62 |
+| flicker_corner (stretch, estimate) | at most 1 MHz | 6.57 MHz, missed | ss_85C_1v62 |
 
 The quadrature path's rows are the project's own:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | image_rejection | at least 30 dB | 57.4 dB | ff_n40C_1v98 |
-| iq_phase_error (Q against I less 90 degrees) | -0.5 to 0.5 deg | -0.148 deg | tt_27C_1v80 |
+| iq_phase_error (Q against I less 90 degrees) | -0.5 to 0.5 deg | -0.148 deg | ff_n40C_1v98 |
 | quad_dead_time | at most 2 % | 0 % | every corner |
-| iq_phase_mismatch | -2 to 2 deg, 3 sigma | -2.92 deg, missed (mean -0.30, sigma 0.87; in `signoff/pending`) | tt_27C_1v80, 30 samples |
-| iq_gain_mismatch | -0.3 to 0.3 dB, 3 sigma | 0.194 dB (mean 0.009, sigma 0.062) | tt_27C_1v80, 30 samples |
-| iq_image_mismatch | at least 30 dB in every sample | 34.3 dB | tt_27C_1v80, 30 samples |
+| iq_phase_mismatch | -2 to 2 deg, 3 sigma | -2.82 deg, missed (mean -0.29, sigma 0.85; in `signoff/pending`) | tt_27C_1v80, 30 samples |
+| iq_gain_mismatch | -0.3 to 0.3 dB, 3 sigma | 0.215 dB (mean 0.017, sigma 0.066) | tt_27C_1v80, 30 samples |
+| iq_image_mismatch | at least 30 dB in every sample | 33.5 dB | tt_27C_1v80, 30 samples |
 | divider_start | at most 10 ns | 0.50 ns | ss_85C_1v62 |
 | divider_input, divider_input_margin | divides with the bench LO and with its EMF 6 dB lower | divides | every corner |
 | divider_speed | at least 6.5 GHz | at least 10 GHz, the top of the sweep | ss_85C_1v62 |
 
-The offset and the three I/Q mismatch rows come from one set of 30 samples of the whole macro with a -40 dBm tone. Per corner, from the same run:
+The offset and the three I/Q mismatch rows come from one set of 30 samples of the whole macro with a -40 dBm tone, each finger of the drawn blocks with its own mismatch draw. Per corner, from the same run:
 
 | Figure | tt_27C_1v80 | ss_85C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 |
 |---|---|---|---|---|
-| chain gain_i_db | 23.55 | 20.48 | 24.50 | 26.56 |
-| chain gain_q_db | 23.54 | 20.48 | 24.50 | 26.56 |
-| chain lna_gain_db (into the two mixers) | 17.18 | 15.68 | 17.46 | 18.84 |
-| chain iq_phase_error_deg | -0.148 | -0.089 | -0.144 | -0.146 |
-| chain image_rejection_db | 57.7 | 62.0 | 57.8 | 57.4 |
-| chain power_mw | 21.43 | 18.04 | 17.17 | 24.87 |
+| chain gain_i_db | 23.07 | 19.95 | 24.06 | 26.20 |
+| chain gain_q_db | 23.07 | 19.95 | 24.06 | 26.19 |
+| chain lna_gain_db (into the two mixers) | 17.19 | 15.69 | 17.47 | 18.85 |
+| chain iq_phase_error_deg | -0.147 | -0.089 | -0.145 | -0.148 |
+| chain image_rejection_db | 57.7 | 62.1 | 57.9 | 57.4 |
+| chain power_mw | 21.44 | 18.05 | 17.17 | 24.88 |
 | chain trimmed code | 3 | 5 | 1 | 1 |
 | chain quad_dead_pct | 0 | 0 | 0 | 0 |
 | chain lo_overlap_pct (quad gates' crossing above their midpoint, share of the swing) | -1.8 | 0.5 | -1.9 | -1.4 |
-| chain quad_sat_run_mv (least quad Vds - Vdsat, LO running) | 417.7 | 417.8 | 203.0 | 428.9 |
-| chain gm_sat_run_mv (least gm Vds - Vdsat, LO running) | 94.9 | 58.9 | 104.3 | 150.3 |
+| chain quad_sat_run_mv (least quad Vds - Vdsat, LO running) | 487.6 | 477.9 | 276.5 | 505.9 |
+| chain gm_sat_run_mv (least gm Vds - Vdsat, LO running) | 98.2 | 60.9 | 107.5 | 155.4 |
 | divider start_ns (seeded noise, worst of four seeds) | 0.40 | 0.50 | 0.41 | 0.40 |
 | divider phase_error_deg (its outputs at the LO, Q lagging I, less 90 degrees) | -0.28 | -0.25 | -0.23 | -0.24 |
 | lna_noise nf_db | 2.53 | 3.19 | 2.16 | 1.89 |
 | lna_match s11_db | -18.82 | -19.01 | -16.51 | -16.24 |
 | tank min_step_mhz | 50.7 | 51.4 | 49.4 | 49.9 |
-| rx_noise nf_dsb_db (estimate, 32 LO phases, I output) | not finished | 12.97 | 8.56 | 6.65 |
-| rx_noise flicker_corner_mhz (estimate) | not finished | 6.42 | 3.38 | 2.05 |
-| model gain_error_db | 0.032 | 0.007 | 0.111 | 0.160 |
-| model p1db_dbm | -20.77 | -20.26 | -21.70 | -22.32 |
-| model p1db_check_drop_db (transistors at the model's P1dB) | 0.960 | 1.003 | 0.997 | 1.001 |
-| model mixer_gain_db (I, tank to baseband, divider drive) | 6.36 | 4.80 | 7.04 | 7.72 |
+| rx_noise nf_dsb_db (estimate, 32 LO phases, I output) | 9.87 | 13.04 | 8.72 | 6.75 |
+| rx_noise flicker_corner_mhz (estimate) | 4.29 | 6.57 | 3.63 | 2.17 |
+| model gain_error_db | 0.030 | 0.007 | 0.104 | 0.154 |
+| model p1db_dbm | -20.58 | -20.14 | -20.96 | -21.96 |
+| model p1db_check_drop_db (transistors at the model's P1dB) | 0.955 | 0.997 | 0.979 | 1.024 |
+| model mixer_gain_db (I, tank to baseband, divider drive) | 5.88 | 4.26 | 6.59 | 7.34 |
 
 For a tone above the LO the Q output leads the I output by 90 degrees; the chain's iq_phase_error_deg would read near 180 degrees with the sign swapped. The divider is driven straight from the bench LO through its input coupling, so no LO input stage is needed. Its followers keep each quad phase high past the crossing, which removes the dead time that the old LO buffer left at every LO edge (8 to 13 % of the time) for about 1.1 dB of mixer gain at ss_85C_1v62; the LNA's bias was raised (M1 near 3 mA a side) to make that up (design notes, section 5). The softer drive lets more of the quads' own noise through, so the receiver noise estimates miss their stretch rows; they stand in `signoff/pending`.
 
 The rx_noise figures are estimates from .ac transfers and .noise densities at 32 frozen LO phases, with no mismatch and without the divider's own noise: ngspice has no periodic noise analysis. Their rows are stretch rows and gate nothing.
 
-The mixer's headroom cases that once failed are rows of `signoff/quad_headroom.toml`, run whole in CI with every block a schematic. Its figures below are from CI's whole run of commit 177f78c (build/signoff/quad_headroom), before the mixer's loads grew from 10 to 15 um, but strong_quad_headroom, which came later: 47.3 % from a hand run on the final schematic (design notes, 6.12).
+The mixer's headroom cases that once failed are rows of `signoff/quad_headroom.toml`, run whole in CI with every block a schematic. Its figures below are from the same CI run (build/signoff/quad_headroom), with the mixer's 13.5 um loads.
 
 | Row | Limit | Figure | Corner, tone |
 |---|---|---|---|
-| crossing_quad_margin | at least 0 mV | 302.3 mV (ss_85C_1v62_highrc) | ss and ff at 85 C, 1.62 V, high passives; -40 dBm |
-| crossing_gm_margin | at least 0 mV | 92.3 mV (ss_85C_1v62_highrc) | the same |
-| strong_quad_margin | at least 0 mV | 261.8 mV | ss_n40C_1v62, -25 dBm |
-| strong_gm_margin | at least 0 mV | 38.0 mV | the same |
-| strong_quad_headroom | at least 20 % | 47.3 % | the same |
+| crossing_quad_margin | at least 0 mV | 85.7 mV (ss_85C_1v62_highrc) | ss and ff at 85 C, 1.62 V, high passives; -40 dBm |
+| crossing_gm_margin | at least 0 mV | 77.2 mV (ff_85C_1v62_highrc) | the same |
+| strong_quad_margin | at least 0 mV | 18.1 mV | ss_n40C_1v62, -25 dBm |
+| strong_gm_margin | at least 0 mV | 35.2 mV | the same |
+| strong_quad_headroom | at least 20 % | 46.1 % | the same |
 
-The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and both mixers' inputs as load, on signoff's full extraction: the least step of the tank centre between codes is 50.0 MHz (ss_n40C_1v62). Its extraction bench runs the LNA's gain at 2.442 GHz at every code and its noise figure at the trimmed code, with the coils, both mixers and the bias, on signoff's full extraction and on the project's, and two rows hold the differences within 0.05 dB at every corner: the largest are 0.0024 dB of gain (ss_n40C_1v62) and 0.0013 dB of noise figure (ss_85C_1v62), from the same CI run (build/signoff/lna_core). The core takes 14,191 um2, with its fixed tank MIMs cut from 20.15 to 19.7 um a side for the second mixer's load. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS.
+The drawn core has its own configuration, `signoff/lna_core.toml`, in which it passes DRC (KLayout's sky130 deck and Magic's rules), LVS (Magic and netgen) and extraction, and holds the tank row on the core alone with its coils and both mixers' inputs as load, on signoff's full extraction: the least step of the tank centre between codes is 50.0 MHz (ss_n40C_1v62). Its extraction bench runs the LNA's gain at 2.442 GHz at every code and its noise figure at the trimmed code, with the coils, both mixers and the bias, on signoff's full extraction and on the project's, and two rows hold the differences within 0.05 dB at every corner: the largest are 0.0033 dB of gain (ss_n40C_1v62) and 0.0014 dB of noise figure (ss_85C_1v62), from the same CI run (build/signoff/lna_core). The core takes 14,191 um2, with its fixed tank MIMs cut from 20.15 to 19.7 um a side for the second mixer's load. A planted layout fault (bit 2 of the bank drawn with three units a side, `tests/faults/layout_bank_bit2.patch`) fails its LVS.
 
-The mixer cell and the divider have their own configurations, `signoff/mixer.toml` and `signoff/lo_divider.toml`, with the same four corners: each passes DRC, LVS and extraction, and holds one row on that block alone, with bias and the other block as schematics. The mixer's row is its conversion gain from the tank to the baseband, lesser of I and Q, with its quads driven by lo_divider and its rated baseband load: at least 5.0 dB. The divider's row is the phase of Q against I at the LO at the quads of both mixers: within 0.5 degree. A planted layout fault of the divider, q_p's coupling MIM fed from the far end of a 190 um strap (`tests/faults/divider_q_strap.patch`), passes DRC and LVS and fails the phase row.
+The mixer cell and the divider have their own configurations, `signoff/mixer.toml` and `signoff/lo_divider.toml`, with the same four corners: each passes DRC, LVS and extraction, and holds one row on that block alone, with bias and the other block as schematics. The mixer's row is its conversion gain from the tank to the baseband, lesser of I and Q, with its quads driven by lo_divider and its rated baseband load: at least 5.0 dB; it reads 5.47 dB at ss_85C_1v62 and up to 8.01 dB (build/signoff/mixer). The divider's row is the phase of Q against I at the LO at the quads of both mixers: within 0.5 degree; it reads -0.23 to -0.27 degree (build/signoff/lo_divider). A planted layout fault of the divider, q_p's coupling MIM fed from the far end of a 190 um strap (`tests/faults/divider_q_strap.patch`), passes DRC and LVS and fails the phase row, and was caught in that run.
 
-Three planted circuit faults are run: the input DC blocks at a quarter of their capacitance (`tests/faults/input_dc_block.patch`) fail input_match, and the slave latch's clock pair wired as the master's, in the divider's schematic and its layout alike (`tests/faults/divider_slave_clock.patch`), stops the divider and fails divider_input, both in the macro's configuration; the bleed replica drawn at half a finger, which doubles the bleed (`tests/faults/bleed_replica.patch`), leaves the quad's mean current below the peak of its RF signal current at -25 dBm and fails strong_quad_headroom in `signoff/quad_headroom.toml`. That fault once reran the model bench at every corner to fail input_p1db, about 14 CPU-minutes a corner with the drawn mixers (design notes, 6.12).
+Three planted circuit faults are run: the input DC blocks at a quarter of their capacitance (`tests/faults/input_dc_block.patch`) fail input_match, and the slave latch's clock pair wired as the master's, in the divider's schematic and its layout alike (`tests/faults/divider_slave_clock.patch`), stops the divider and fails divider_input, both in the macro's configuration; the bleed replica drawn at half a finger, which doubles the bleed (`tests/faults/bleed_replica.patch`), leaves the quad's mean current below the peak of its RF signal current at -25 dBm and fails strong_quad_headroom in `signoff/quad_headroom.toml`. All three were caught in that run.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 ![The mixer cell as drawn](doc/mixer_layout.png)
@@ -128,33 +128,33 @@ The pictures are drawn from the GDS by `make layout-png` (`doc/layout_png.py`).
 ![I/Q phase error of the mismatch samples](doc/iq_phase_histogram.png)
 ![Divider against its input frequency](doc/divider_speed.png)
 
-The seven plots were drawn by `doc/plots.py` from CI's whole run of commit 177f78c, before the mixers and the divider were drawn, and have not been redrawn since (`python3 doc/plots.py build/signoff/keitrimreceiver`); each names its run folders.
+The seven plots were drawn by `doc/plots.py` from the same CI run of commit 1a9ddd9 (`python3 doc/plots.py build/signoff/keitrimreceiver`); each names its run folders.
 
-CI's time, as `.ci/run` printed it at the end of CI's whole run of commit 177f78c on this machine's 8 cores, before the mixers and the divider were drawn (the run of commit 1e741c2 is in the design notes, 6.12):
+CI's time, as `.ci/run` printed it at the end of that run on this machine's 8 cores:
 
 | Step | Wall (min) | CPU (min) |
 |---|---|---|
-| build | 0.1 | 0.3 |
-| tests | 0.5 | 0.6 |
-| signoff/keitrimreceiver.toml | 20.3 | 84.9 |
-| signoff/lna_core.toml | 1.3 | 5.1 |
-| signoff/quad_headroom.toml | 0.4 | 1.1 |
-| whole run | 22.6 | 91.9 |
+| build | 0.2 | 0.2 |
+| tests | 0.6 | 0.6 |
+| signoff/keitrimreceiver.toml | 23.0 | 135.0 |
+| signoff/lna_core.toml | 1.6 | 7.5 |
+| signoff/lo_divider.toml | 0.2 | 0.8 |
+| signoff/mixer.toml | 0.8 | 3.2 |
+| signoff/quad_headroom.toml | 0.7 | 1.5 |
+| whole run | 27.1 | 148.8 |
 
-All three configurations of that run ended in SIGNOFF PASS and `.ci/run` exited 0.
+That is within the budget of 30 minutes and 150 CPU-minutes, with 1.2 CPU-minutes to spare (design notes, 6.21). On a machine of 2 cores the whole run would take about 75 to 80 minutes of wall time, under CI's 120-minute limit; that was not run. From the run folders' file times, with eight runs sharing the cores, the macro's benches took about: the model bench 10 minutes a corner, the 30 offset samples 1.3 minutes each, rx_noise 2 to 9 minutes a corner (21 in all), the chain 2.4 minutes a corner, trim 1.5, the divider 1.25 and its speed sweep 2.7 at ss_85C_1v62; the two faults' reruns took 93 s of wall time.
 
-On a machine of 2 cores the CPU time is about 46 minutes. Most of it is the model bench (about 6 minutes a corner, run again at every corner by the bleed fault), the chain (about 1.3 minutes a corner), rx_noise (about 0.9 minutes a corner), the 30 offset samples and the 30 I/Q mismatch samples (about 9 s each), and the divider bench (about 40 s a corner, run again at every corner by the divider fault).
-
-Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints: the I/Q phase mismatch on the extracted blocks, the two stretch rows of the receiver's noise estimate, missed since the divider drives the quads, and the modes, which are not built yet. The last whole CI run, of commit 1e741c2, took 61.5 minutes and 232.8 CPU-minutes on 8 cores and ended in SIGNOFF FAIL: the rx_noise bench's time-out at typical on the drawn blocks, the divider_slave_clock fault (a schematic patch of a block that is now drawn), strong_quad_margin at -44.8 mV with the 15 um loads, and two configurations' listing of schematic blocks as cells, since mended (design notes, 6.13 and 6.14). The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction of the single-path macro; they were not run again for the quadrature path.
+Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints: the I/Q phase mismatch on the extracted blocks, the two stretch rows of the receiver's noise estimate, missed since the divider drives the quads, and the modes, which are not built yet. The failures of the CI runs of commits 1e741c2 and 55763ec (the rx_noise bench's time-out at typical, the divider_slave_clock fault as a schematic patch of a block that is now drawn, strong_quad_margin at -44.8 mV with 15 um loads, and two configurations' listing of schematic blocks as cells) are mended (design notes, 6.13 to 6.18 and 6.20). The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction of the single-path macro; they were not run again for the quadrature path.
 
 ## Set-up and use
 
-On a fresh machine, two commands do all the set-up and use. The first draws lna_core, extracts it, builds the project's extraction and simulates the whole receiver at typical, then prints its I and Q gains and power (94 s of wall time on a clean clone of commit 177f78c on this machine while CI ran beside it, most of it the chain's transient); the second runs the tests.
+On a fresh machine, two commands do all the set-up and use. The first draws lna_core, the mixer cell and lo_divider, extracts the core, builds the project's extraction and simulates the whole receiver at typical, then prints its I and Q gains and power (160 s of wall time on a clean clone of commit 1a9ddd9 on this machine with nothing else running, most of it the chain's transient; its gain read 23.069 dB against 23.072 dB in CI's run of the same commit); the second runs the tests.
 
     make run
     make test
 
-A system designer loads the Verilog-A model without running any bench: `make model` compiles it, `osdi build/model/keitrimreceiver.osdi` goes in the deck's `.spiceinit`, and the deck includes a committed parameter set, `model/params/CORNER.spice` (from the spec check of the CI run of commit 1e741c2), then `spice/keitrimreceiver_model.spice`, and instantiates `keitrimreceiver` with the macro's ports (datasheet, section 7).
+A system designer loads the Verilog-A model without running any bench: `make model` compiles it, `osdi build/model/keitrimreceiver.osdi` goes in the deck's `.spiceinit`, and the deck includes a committed parameter set, `model/params/CORNER.spice` (from CI's whole run of commit 1a9ddd9), then `spice/keitrimreceiver_model.spice`, and instantiates `keitrimreceiver` with the macro's ports (datasheet, section 7).
 
 `make test` needs Python with numpy and pytest (`.ci/run` installs them). `python3 -m keitrim.trim --help` gives the trim command's usage. `signoff` is a tool that the project needs: `signoff run signoff/keitrimreceiver.toml` judges every row of the specification at every corner, and `make sim BENCH=lna_match CORNER=ss_85C_1v62` runs one bench at one corner. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is in `signoff/pending`.
 
