@@ -188,8 +188,8 @@ def iq_phase_histogram():
     for limit in (-2, 2):
         axes.axvline(limit, color="k", linestyle=":", linewidth=1)
     finish(figure, axes, "phase error of Q against I less 90 degrees (deg)", "samples",
-           f"I/Q phase error of {len(errors)} mismatch samples, extracted core, mixers and divider, tt_27C_1v80;\n"
-           "dotted: the 3-sigma bounds of the row",
+           f"I/Q phase error of {len(errors)} mismatch samples at tt_27C_1v80;\n"
+           "extracted core, mixers and divider; dotted: the row's 3-sigma bounds",
            "iq_phase_histogram.png", [f"{WHOLE.name}/spec/offset/tt_27C_1v80_sample_1 to _{len(errors)}"])
 
 
