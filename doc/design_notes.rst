@@ -1772,3 +1772,78 @@ share the cores (the offset samples took 56.3 CPU-minutes in the run of
 6.13 and 6.20, one operating point a phase in rx_noise, and the trim
 bench's repeat of the mixer's characterisation that the model bench
 also runs (about 90 s a corner).
+
+6.22 Where the I/Q phase mismatch comes from
+--------------------------------------------
+
+iq_phase_mismatch stays missed: -2.82 degrees at 3 sigma in CI's run of
+commit 1a9ddd9 (mean -0.29, sigma 0.85 degree), where the row asks
+within 2, so sigma would have to fall to about 0.57 degree. To see which
+devices set it, sample 1 of that run (phase error 0.767 degree) was run
+again with one device's gates raised by 5 mV through a series source,
+or one resistor made 1 % longer, in a copy of its deck and netlist (hand
+runs in one folder, sens, on the extracted blocks; a group is all
+fingers of one schematic device, and for the mixer the I instance
+alone). Each change's shift of the phase error, times the kit's sigma
+for that device (threshold: 5.456 mV um for nfet_01v8_lvt, 3.356 for
+nfet_01v8 and 5.856 for pfet_01v8, over the root of W L; resistance:
+2.06 % over the root of W L for res_high_po), gives its share:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Kit sigma
+     - Shift
+     - Sigma of the phase error, each (deg)
+     - Count
+   * - follower sinks, nfet 8/0.6
+     - 1.53 mV
+     - +0.55 deg (I side), -0.55 (Q side) per 5 mV
+     - 0.17
+     - 4
+   * - divider clock pairs, lvt 16/0.15
+     - 3.52 mV
+     - +0.25, -0.22, -0.25, +0.22 deg per 5 mV
+     - 0.16 to 0.18
+     - 4
+   * - mixer bleed PMOS, 40/0.35
+     - 1.57 mV
+     - -0.40 deg per 5 mV
+     - 0.13
+     - 4
+   * - mixer gm devices, 120/0.25
+     - 0.61 mV
+     - -0.70 deg per 5 mV
+     - 0.085
+     - 4
+   * - mixer degeneration resistors, 5.73/1.2
+     - 0.79 %
+     - +0.105 deg per 1 %
+     - 0.083
+     - 4
+   * - divider loads, 2.85/7.1
+     - 0.46 %
+     - -0.11 (master), +0.11 (slave) deg per 1 %
+     - 0.05
+     - 4
+   * - latch pairs, followers, quads, tails, mixer loads
+     - 
+     - 0.05 deg or less per 5 mV or 1 %
+     - 0.02 or less
+     - 
+
+The listed shares add to a sigma of about 0.60 degree against the 0.85
+of the 30 samples (whose own sigma is uncertain by about 13 %); the rest
+was not placed (the MIMs and the divider's bias resistors were not
+perturbed). The sinks set how fast each follower falls, and so where the
+make-before-break crossing lies; the clock pairs' thresholds move the
+instants at which master and slave change; the bleed, gm and
+degeneration move the mixer's tail currents, and with them when its
+quads switch. Four times the area of the sinks, clock pairs, bleed
+devices and degeneration resistors would halve their shares, which
+takes sigma to about 0.70 degree if the unplaced part stays: still
+over. The row therefore needs more than a resize of the divider and the
+mixer, and stays in ``signoff/pending``; each of those resizes also
+moves the divider's speed and clock load, the dead time and the mixer's
+gain, and redraws both layouts.

@@ -617,7 +617,8 @@ and stand in ``signoff/pending``.
        iq_image_mismatch (CI); run off_sch_final.
      - Offset, gain and image rejection met (CI). The phase row is missed
        at -2.82 degrees at 3 sigma (2.04 on the schematic) and stands in
-       ``signoff/pending`` with three recorded attempts.
+       ``signoff/pending`` with three recorded attempts; a sensitivity run
+       places most of its spread (design notes 6.22).
    * - 35
      - Every bench that holds the divider starts from its symmetric
        operating point.
