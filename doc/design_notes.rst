@@ -1765,13 +1765,28 @@ took 40.8 minutes over its four corners, the offset samples 40.1,
 rx_noise 21.2, the chain 9.5, trim 6.2, the divider 5.0 and its speed
 sweep 2.7; the faults check took 93 s of wall time.
 
-The margin is small: the same benches' CPU time moves with how many runs
-share the cores (the offset samples took 56.3 CPU-minutes in the run of
-94179f3 and 40.1 in this one, with the same deck), so a run may pass
-150 CPU-minutes. The next cut, if one is needed, is the open mend of
-6.13 and 6.20, one operating point a phase in rx_noise, and the trim
-bench's repeat of the mixer's characterisation that the model bench
-also runs (about 90 s a corner).
+The margin was small, and the next run spent it. CI's run of commit
+e09425f, whose circuits, benches and configurations are those of
+1a9ddd9 (it changed the documents and the pending list only), took 34.7
+minutes of wall time and 178.2 CPU-minutes in the macro's configuration
+and 190.9 in all (lna_core.toml 6.5, lo_divider.toml 0.7, mixer.toml
+2.8, quad_headroom.toml 1.7, build 0.2, tests 0.7), and every figure
+came out the same. From its run folders' file times every bench was
+about 30 % slower than in the run of 1a9ddd9: the model bench 53.3
+minutes over its four corners against 40.8, the offset samples 54.2
+against 40.1, rx_noise 27.5 against 21.2, the chain 16.0 against 9.5,
+trim 8.6 against 6.2. Nothing else ran on the machine during either run;
+the cause of the spread was not found (CI's run of 94179f3 took 208.9
+CPU-minutes, with the mixer's stepped run still in the model bench).
+
+The budget is therefore met in one run of two and stands in
+``signoff/pending`` (ci_cpu_budget). The next cuts are the open mend of
+6.13 and 6.20, one operating point a phase in rx_noise (most of its
+27.5 minutes are the nine operating points that each phase solves
+again), and the trim bench's repeat of the mixer's characterisation
+that the model bench also runs (about 90 s a corner). On 2 cores a run
+like that of e09425f would take about 95 minutes of wall time, under
+CI's 120-minute limit; that was not run.
 
 6.22 Where the I/Q phase mismatch comes from
 --------------------------------------------

@@ -603,9 +603,10 @@ and stand in ``signoff/pending``.
        the model bench's fixed level plan (6.19); rx_noise's stepping
        order, which ends its slow phases at typical (6.20).
      - The CPU table that .ci/run prints.
-     - Met (CI): 27.1 minutes of wall time and 148.8 CPU-minutes on 8
-       cores, within 30 and 150, with 1.2 CPU-minutes to spare, less than
-       the spread between runs (design notes 6.21).
+     - Open: met in CI's run of commit 1a9ddd9 (27.1 minutes of wall time
+       and 148.8 CPU-minutes on 8 cores), missed in CI's run of commit
+       e09425f with the same circuits and benches (34.7 minutes, 190.9
+       CPU-minutes); in ``signoff/pending`` (design notes 6.21).
    * - 34
      - Layout keys move the offset and I/Q mismatch rows onto the
        extracted blocks.
