@@ -8,11 +8,12 @@
 
 * Every .ac and .noise solves its own operating point, and Newton from the
 * start values fails at nearly every phase. ngspice's own order follows:
-* dynamic gmin stepping, then source stepping. Either one alone fails at
-* some phases of the drawn blocks, and a phase where both fail falls to a
+* dynamic gmin stepping, true gmin stepping, then source stepping. Source
+* stepping alone failed at some phases at typical, and gmin stepping alone
+* at some at ss_n40C_1v62; a phase where all three fail falls to a
 * transient operating point, in which the 1 kH chokes do not hold their
-* nodes; the driver counts that as a failed run (design notes, rx_noise's
-* operating points on the drawn blocks).
+* nodes, and the driver counts that as a failed run (design notes,
+* rx_noise's operating points on the drawn blocks).
 
 * RF drive, 1 V differential EMF, for the conversion gain
 vrf_p erf_p 0 dc 0 ac 0.5

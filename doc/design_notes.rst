@@ -1779,7 +1779,15 @@ trim 8.6 against 6.2. Nothing else ran on the machine during either run;
 the cause of the spread was not found (CI's run of 94179f3 took 208.9
 CPU-minutes, with the mixer's stepped run still in the model bench).
 
-The budget is therefore met in one run of two and stands in
+CI's run of commit 9bd71a5 (documents only since e09425f) took 32.0
+minutes and 162.3 CPU-minutes (the macro's configuration 28.3 and
+150.9), again with the same figures but for the last digits (the I/Q
+phase row read -2.824816 degrees against -2.824826 in the run of
+1a9ddd9, and ``make run`` on a clean clone of 1a9ddd9 read a typical
+gain of 23.069 dB against the CI run's 23.072 dB; the extracted netlists
+differ a little from build to build, their cause not found).
+
+The budget is therefore met in one run of three and stands in
 ``signoff/pending`` (ci_cpu_budget). The next cuts are the open mend of
 6.13 and 6.20, one operating point a phase in rx_noise (most of its
 27.5 minutes are the nine operating points that each phase solves
@@ -1862,3 +1870,49 @@ over. The row therefore needs more than a resize of the divider and the
 mixer, and stays in ``signoff/pending``; each of those resizes also
 moves the divider's speed and clock load, the dead time and the mixer's
 gain, and redraws both layouts.
+
+6.23 Settling inside the offset window
+--------------------------------------
+
+The offset bench reads its I/Q figures from one IF period, 15 to 65 ns.
+While looking for the spread of 6.22, a straight line fitted with the
+20 MHz tone over that window took up 0.3 to 0.7 mV of baseband drift, and
+removing it moved the phase error of all 30 samples of CI's run of
+commit 1a9ddd9 by +0.17 degree on average (sd 0.055), leaving their
+sigma at 0.856 against 0.846 degree. Two samples run on to 115 ns (hand
+runs in one folder, late) show that the baseband is still settling:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window (ns)
+     - Sample 1 phase error (deg), as measured / line removed
+     - Sample 2
+   * - 15 to 65
+     - 0.767 / 0.938
+     - 0.384 / 0.551
+   * - 40 to 90
+     - 0.793 / 0.911
+     - 0.407 / 0.536
+   * - 65 to 115
+     - 0.818 / 0.886
+     - 0.441 / 0.505
+
+Both readings move toward each other by 115 ns, so the settled phase
+error lies between them, some 0.05 to 0.1 degree above the bench's
+figure, and a straight line overcorrects a settling of some 100 ns. The
+gain error moved by under 0.01 dB between the windows. The chain, whose window runs from 20
+to 120 ns, shows no such shift: removing a line moves its phase error
+by 0.011 degree or less at the four corners. So the offset bench's I/Q
+phase carries a bias of about -0.05 to -0.1 degree in its mean, not in
+its spread, which is what misses the row; the row's figure would move
+from -2.82 to about -2.75 degrees.
+
+Not mended. A fitted line would hide the settling rather than remove it,
+and a later window costs about 1.3 CPU-minutes a sample for each further
+50 ns (77 % more). Which node settles so slowly was not found: the bias
+networks of the mixers' gates (about 17 kohm on 1.15 pF), of the quad
+gates and of the divider's clock gates, and the baseband loads, all
+settle within about 20 ns. The mend is to find that node and start it
+at its value with the LO running, as the divider's start is stated for
+each bench (6.10).

@@ -131,7 +131,7 @@ def model_drop_db(amplitude, gm, tank_gain, limits):
     return -20 * np.log10(lna * mixer)
 
 
-def fit_limit(amplitudes, drops_db, gm, tank_gain, ilna, plna, reference, enough=ENOUGH_DROP_DB) -> Limits:
+def fit_limit(amplitudes, drops_db, gm, tank_gain, ilna, plna, reference) -> Limits:
     """Mixer limit and knee that fit the transistors' gain drops of MIN_DROP_DB or more.
 
     The drops are taken against the gain at the reference amplitude, so the
@@ -144,8 +144,8 @@ def fit_limit(amplitudes, drops_db, gm, tank_gain, ilna, plna, reference, enough
         if _number(label, value) <= 0.0:
             raise MeasureError(f"fit_limit: {label} {value} is not positive")
     reference = _number("reference", reference)
-    if d.max() < enough:
-        raise MeasureError(f"fit_limit: the gain dropped at most {d.max():.3f} dB, under {enough} dB")
+    if d.max() < ENOUGH_DROP_DB:
+        raise MeasureError(f"fit_limit: the gain dropped at most {d.max():.3f} dB, under {ENOUGH_DROP_DB} dB")
     used = d >= MIN_DROP_DB
     if used.sum() < MIN_FIT_DROPS:
         raise MeasureError(f"fit_limit: {used.sum()} drops of {MIN_DROP_DB} dB or more, "

@@ -11,7 +11,9 @@ Every block is on transistors. Three blocks are drawn in Magic, each by one Tcl 
 | lo_divider | `layout/lo_divider.tcl` | 6,441 um2 | signoff's extraction, capacitance only, one device a finger |
 | lna_input, bias | xschem only | | their schematics |
 
-The project's extraction of lna_core (`make extraction`, `layout/reduce_extraction.py`) starts from signoff's extraction of the core, which holds one device a finger, joins neighbouring fingers of one kind into one device, at most four a kind, and reduces each net's resistor network exactly to the remaining terminals, so the resistance between the core's two halves stays in. It holds 86 devices and 1,949 resistors against 312 and 11,267, and the core's own configuration holds its LNA gain and noise figure within 0.05 dB of signoff's full extraction at every corner. The mixer and the divider carry currents of about a milliampere into loads of hundreds of ohms or more, against wire resistances of a few ohms (design notes, 6.8), so they are extracted with capacitance only and not reduced: each finger keeps its own mismatch draw. The Verilog-A model in `model/` is characterised from these transistors at every corner by the model bench, and the trim procedure runs on it in the trim bench. The datasheet is `doc/datasheet.rst`.
+The areas are signoff's figures from CI's run of commit 1a9ddd9.
+
+The project's extraction of lna_core (`make extraction`, `layout/reduce_extraction.py`) starts from signoff's extraction of the core, which holds one device a finger, joins neighbouring fingers of one kind into one device, at most four a kind, and reduces each net's resistor network exactly to the remaining terminals, so the resistance between the core's two halves stays in. In CI's build of commit 1a9ddd9 it holds 86 devices and 1,949 resistors against 312 and 11,267, and the core's own configuration holds its LNA gain and noise figure within 0.05 dB of signoff's full extraction at every corner. The mixer and the divider carry currents of about a milliampere into loads of hundreds of ohms or more, against wire resistances of a few ohms (design notes, 6.8), so they are extracted with capacitance only and not reduced: each finger keeps its own mismatch draw. The Verilog-A model in `model/` is characterised from these transistors at every corner by the model bench, and the trim procedure runs on it in the trim bench. The datasheet is `doc/datasheet.rst`.
 
 ```
               +---------------------------- lna ----------------------------+
@@ -67,7 +69,7 @@ The quadrature path's rows are the project's own:
 | divider_input, divider_input_margin | divides with the bench LO and with its EMF 6 dB lower | divides | every corner |
 | divider_speed | at least 6.5 GHz | at least 10 GHz, the top of the sweep | ss_85C_1v62 |
 
-The offset and the three I/Q mismatch rows come from one set of 30 samples of the whole macro with a -40 dBm tone, each finger of the drawn blocks with its own mismatch draw. Per corner, from the same run:
+The offset and the three I/Q mismatch rows come from one set of 30 samples of the whole macro with a -40 dBm tone, each finger of the drawn blocks with its own mismatch draw. Their window opens at 15 ns while the baseband is still settling, which puts a bias of about -0.05 to -0.1 degree in the mean phase error (not in its spread); that was found after the run and is not mended (design notes, 6.23). Per corner, from the same run:
 
 | Figure | tt_27C_1v80 | ss_85C_1v62 | ss_n40C_1v62 | ff_n40C_1v98 |
 |---|---|---|---|---|
@@ -143,9 +145,9 @@ CI's time, as `.ci/run` printed it at the end of that run on this machine's 8 co
 | signoff/quad_headroom.toml | 0.7 | 1.5 |
 | whole run | 27.1 | 148.8 |
 
-That is within the budget of 30 minutes and 150 CPU-minutes, with 1.2 CPU-minutes to spare. CI's next run, of commit e09425f, with the same circuits, benches and figures, took 34.7 minutes and 190.9 CPU-minutes (the macro's configuration 30.7 and 178.2), every bench about 30 % slower, with nothing else running; the cause was not found. The budget is therefore met in one run of two and stands in `signoff/pending` (design notes, 6.21). On a machine of 2 cores a whole run would take about 75 to 95 minutes of wall time, under CI's 120-minute limit; that was not run. From the run folders' file times of the run of 1a9ddd9, with eight runs sharing the cores, the macro's benches took about: the model bench 10 minutes a corner, the 30 offset samples 1.3 minutes each, rx_noise 2 to 9 minutes a corner (21 in all), the chain 2.4 minutes a corner, trim 1.5, the divider 1.25 and its speed sweep 2.7 at ss_85C_1v62; the two faults' reruns took 93 s of wall time.
+That is within the budget of 30 minutes and 150 CPU-minutes, with 1.2 CPU-minutes to spare. CI's next run, of commit e09425f, with the same circuits, benches and figures, took 34.7 minutes and 190.9 CPU-minutes (the macro's configuration 30.7 and 178.2), every bench about 30 % slower, with nothing else running; the cause was not found. CI's run of commit 9bd71a5, again the same circuits, took 32.0 minutes and 162.3 CPU-minutes. The budget is therefore met in one run of three and stands in `signoff/pending` (design notes, 6.21). On a machine of 2 cores a whole run would take about 75 to 95 minutes of wall time, under CI's 120-minute limit; that was not run. From the run folders' file times of the run of 1a9ddd9, with eight runs sharing the cores, the macro's benches took about: the model bench 10 minutes a corner, the 30 offset samples 1.3 minutes each, rx_noise 2 to 9 minutes a corner (21 in all), the chain 2.4 minutes a corner, trim 1.5, the divider 1.25 and its speed sweep 2.7 at ss_85C_1v62; the two faults' reruns took 93 s of wall time.
 
-Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints: the I/Q phase mismatch on the extracted blocks (the devices that set its spread are in the design notes, 6.22), CI's time budget, met in one run of two, the two stretch rows of the receiver's noise estimate, missed since the divider drives the quads, and the modes, which are not built yet. The failures of the CI runs of commits 1e741c2 and 55763ec (the rx_noise bench's time-out at typical, the divider_slave_clock fault as a schematic patch of a block that is now drawn, strong_quad_margin at -44.8 mV with 15 um loads, and two configurations' listing of schematic blocks as cells) are mended (design notes, 6.13 to 6.18 and 6.20). The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction of the single-path macro; they were not run again for the quadrature path.
+Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints: the I/Q phase mismatch on the extracted blocks (the devices that set its spread are in the design notes, 6.22), CI's time budget, met in one run of three, the two stretch rows of the receiver's noise estimate, missed since the divider drives the quads, and the modes, which are not built yet. The failures of the CI runs of commits 1e741c2 and 55763ec (the rx_noise bench's time-out at typical, the divider_slave_clock fault as a schematic patch of a block that is now drawn, strong_quad_margin at -44.8 mV with 15 um loads, and two configurations' listing of schematic blocks as cells) are mended (design notes, 6.13 to 6.18 and 6.20). The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction of the single-path macro; they were not run again for the quadrature path.
 
 ## Set-up and use
 
