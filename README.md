@@ -1,6 +1,6 @@
 # keitrimreceiver
 
-keitrimreceiver is a hard-macro 2.4 GHz receive front end for a battery-powered sensor-node chip on SKY130, built from 1.8 V devices. A differential cascode LNA (source-degeneration coils, a MIM gate-source capacitor, an LC tank with a 3-bit binary switched MIM bank) drives two double-balanced Gilbert mixers, I and Q, each with PMOS current bleeding and an RC load. A CML divide-by-two takes the LO at twice its frequency and drives the I quad from its master latch and the Q quad from its slave, through source followers that keep each phase high past the crossing. Mirrors fed from a 20 uA reference bias every block. It gives at least 18 dB of conversion voltage gain from the antenna balun to each differential baseband output, from 1.62 to 1.98 V and from -40 to 85 C. For a tone above the LO the Q output leads the I output by 90 degrees. Each part's tank code is set once by the trim procedure in `keitrim/`, which ships with the macro.
+keitrimreceiver is a hard-macro 2.4 GHz receive front end for a battery-powered sensor-node chip on SKY130, built from 1.8 V devices. A differential cascode LNA (source-degeneration coils, a MIM gate-source capacitor, an LC tank with a 3-bit binary switched MIM bank) drives two double-balanced Gilbert mixers, I and Q, each with PMOS current bleeding and an RC load. A CML divide-by-two takes the LO at twice its frequency and drives the I quad from its master latch and the Q quad from its slave, through source followers that keep each phase high past the crossing. Mirrors fed from a 20 uA reference bias every block. It gives at least 18 dB (referred to the available voltage of the 100 ohm source) of conversion voltage gain from the antenna balun to each differential baseband output, from 1.62 to 1.98 V and from -40 to 85 C. For a tone above the LO the Q output leads the I output by 90 degrees. Each part's tank code is set once by the trim procedure in `keitrim/`, which ships with the macro.
 
 Every block is on transistors. Three blocks are drawn in Magic, each by one Tcl script with the kit's device generators, and every row of the macro's configuration simulates them from their extractions; lna_input and bias are simulated from their schematics, and the routing between blocks is estimated from a floorplan (`spice/keitrimreceiver.spice`).
 
@@ -37,7 +37,7 @@ The project's extraction of lna_core (`make extraction`, `layout/reduce_extracti
 
 ## Results
 
-Each figure below is the worst over the corners that its row runs at, from CI's whole run on a clean clone of commit 1a9ddd9 on 2026-12-24 (`.ci/run`, 8 cores), whose run folders are build/signoff/<configuration>/spec/BENCH/CORNER. In that run lna_core is the project's extraction, the mixers and the divider are signoff's capacitance-only extraction, and lna_input and bias are schematics; signoff's table marks every row of the macro "met on the schematic", and its notes name lna_input and bias as simulated from their SPICE netlists with no layout. The conversion gain is the lesser of the I and Q outputs. The macro's configuration ended in SIGNOFF OPEN, with iq_phase_mismatch its only failed item and that item listed in `signoff/pending`; the other four configurations ended in SIGNOFF PASS, and `.ci/run` exited 0.
+Each figure below is the worst over the corners that its row runs at, from CI's whole run on a clean clone of commit 1a9ddd9 on 2026-12-24 (`.ci/run`, 8 cores), whose run folders are build/signoff/<configuration>/spec/BENCH/CORNER. In that run lna_core is the project's extraction, the mixers and the divider are signoff's capacitance-only extraction, and lna_input and bias are schematics; signoff's table marks every row of the macro "met on the schematic", and its notes name lna_input and bias as simulated from their SPICE netlists with no layout. The conversion gain is the lesser of the I and Q outputs. Each gain is referred to the available input voltage, half the differential EMF of the 100 ohm source, and not to the voltage at rf_p and rf_n, which the LNA's input impedance moves; the model, whose input is a 100 ohm resistor, agrees with the transistors on this reference. The macro's configuration ended in SIGNOFF OPEN, with iq_phase_mismatch its only failed item and that item listed in `signoff/pending`; the other four configurations ended in SIGNOFF PASS, and `.ci/run` exited 0.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -75,7 +75,7 @@ The offset and the three I/Q mismatch rows come from one set of 30 samples of th
 |---|---|---|---|---|
 | chain gain_i_db | 23.07 | 19.95 | 24.06 | 26.20 |
 | chain gain_q_db | 23.07 | 19.95 | 24.06 | 26.19 |
-| chain lna_gain_db (into the two mixers) | 17.19 | 15.69 | 17.47 | 18.85 |
+| chain lna_gain_db (into the two mixers: the differential tank voltage over the available input voltage) | 17.19 | 15.69 | 17.47 | 18.85 |
 | chain iq_phase_error_deg | -0.147 | -0.089 | -0.145 | -0.148 |
 | chain image_rejection_db | 57.7 | 62.1 | 57.9 | 57.4 |
 | chain power_mw | 21.44 | 18.05 | 17.17 | 24.88 |
