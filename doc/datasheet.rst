@@ -119,13 +119,14 @@ figure the LNA core is simulated from the project's extraction with
 resistance and capacitance, the mixers and the divider from signoff's
 capacitance-only extraction (section 8), and the input network and bias
 from their schematics, with the routing between blocks estimated from the
-floorplan. A conversion gain is the lesser of
-the I and Q outputs', and the offset the worse of the two. Each gain is
-referred to the available input voltage, half the differential EMF of the
-100 ohm source, and not to the voltage at rf_p and rf_n, which the LNA's
-input impedance moves; the model, whose input is a 100 ohm resistor,
-agrees with the transistors on this reference. A model figure comes from the Verilog-A model of section 7,
-characterised at that corner from the same transistors.
+floorplan. A conversion gain is the lesser of the I and Q outputs', and
+the offset the worse of the two. Each conversion gain is referred to the
+available input voltage, half the differential EMF of the 100 ohm source,
+and not to the voltage at rf_p and rf_n, which depends on the LNA's input
+impedance; the model, whose input is a 100 ohm resistor, agrees with the
+transistors on this reference. A model figure comes from the Verilog-A
+model of section 7, characterised at that corner from the same
+transistors.
 
 .. include:: characteristics.rst
 

@@ -37,7 +37,7 @@ The project's extraction of lna_core (`make extraction`, `layout/reduce_extracti
 
 ## Results
 
-Each figure below is the worst over the corners that its row runs at, from CI's whole run on a clean clone of commit 1a9ddd9 on 2026-12-24 (`.ci/run`, 8 cores), whose run folders are build/signoff/<configuration>/spec/BENCH/CORNER. In that run lna_core is the project's extraction, the mixers and the divider are signoff's capacitance-only extraction, and lna_input and bias are schematics; signoff's table marks every row of the macro "met on the schematic", and its notes name lna_input and bias as simulated from their SPICE netlists with no layout. The conversion gain is the lesser of the I and Q outputs. Each gain is referred to the available input voltage, half the differential EMF of the 100 ohm source, and not to the voltage at rf_p and rf_n, which the LNA's input impedance moves; the model, whose input is a 100 ohm resistor, agrees with the transistors on this reference. The macro's configuration ended in SIGNOFF OPEN, with iq_phase_mismatch its only failed item and that item listed in `signoff/pending`; the other four configurations ended in SIGNOFF PASS, and `.ci/run` exited 0.
+Each figure below is the worst over the corners that its row runs at, from CI's whole run on a clean clone of commit 1a9ddd9 on 2026-12-24 (`.ci/run`, 8 cores), whose run folders are build/signoff/<configuration>/spec/BENCH/CORNER. In that run lna_core is the project's extraction, the mixers and the divider are signoff's capacitance-only extraction, and lna_input and bias are schematics; signoff's table marks every row of the macro "met on the schematic", and its notes name lna_input and bias as simulated from their SPICE netlists with no layout. The conversion gain is the lesser of the I and Q outputs. Each conversion gain is referred to the available input voltage, half the differential EMF of the 100 ohm source, and not to the voltage at rf_p and rf_n, which depends on the LNA's input impedance; the model, whose input is a 100 ohm resistor, agrees with the transistors on this reference. The macro's configuration ended in SIGNOFF OPEN, with iq_phase_mismatch its only failed item and that item listed in `signoff/pending`; the other four configurations ended in SIGNOFF PASS, and `.ci/run` exited 0.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
