@@ -1787,7 +1787,19 @@ phase row read -2.824816 degrees against -2.824826 in the run of
 gain of 23.069 dB against the CI run's 23.072 dB; the extracted netlists
 differ a little from build to build, their cause not found).
 
-The budget is therefore met in one run of three and stands in
+CI's run of commit 2673b2e (a comment, a dead parameter and documents
+since 9bd71a5) took 38.9 minutes and 187.5 CPU-minutes (the macro's
+configuration 34.5 and 172.8), as recorded when it ran; its run folders
+were not kept. CI's run of commit 2696e6c (documents only since 2673b2e),
+on a clean clone with an empty HOME, took 29.6 minutes and 137.6
+CPU-minutes (the macro's configuration 25.7 and 125.6, lna_core.toml 1.3
+and 5.9, lo_divider.toml 0.2 and 0.7, mixer.toml 0.7 and 2.9,
+quad_headroom.toml 0.8 and 1.7, build 0.2 and 0.2, tests 0.5 and 0.6),
+with the same verdicts and the same I/Q phase row, -2.824816 degrees.
+Over these five runs of one design the whole run took 27.1 to 38.9
+minutes and 137.6 to 190.9 CPU-minutes.
+
+The budget is therefore met in two runs of five and stands in
 ``signoff/pending`` (ci_cpu_budget). The next cuts are the open mend of
 6.13 and 6.20, one operating point a phase in rx_noise (most of its
 27.5 minutes are the nine operating points that each phase solves

@@ -145,9 +145,9 @@ CI's time, as `.ci/run` printed it at the end of that run on this machine's 8 co
 | signoff/quad_headroom.toml | 0.7 | 1.5 |
 | whole run | 27.1 | 148.8 |
 
-That is within the budget of 30 minutes and 150 CPU-minutes, with 1.2 CPU-minutes to spare. CI's next run, of commit e09425f, with the same circuits, benches and figures, took 34.7 minutes and 190.9 CPU-minutes (the macro's configuration 30.7 and 178.2), every bench about 30 % slower, with nothing else running; the cause was not found. CI's run of commit 9bd71a5, again the same circuits, took 32.0 minutes and 162.3 CPU-minutes. The budget is therefore met in one run of three and stands in `signoff/pending` (design notes, 6.21). On a machine of 2 cores a whole run would take about 75 to 95 minutes of wall time, under CI's 120-minute limit; that was not run. From the run folders' file times of the run of 1a9ddd9, with eight runs sharing the cores, the macro's benches took about: the model bench 10 minutes a corner, the 30 offset samples 1.3 minutes each, rx_noise 2 to 9 minutes a corner (21 in all), the chain 2.4 minutes a corner, trim 1.5, the divider 1.25 and its speed sweep 2.7 at ss_85C_1v62; the two faults' reruns took 93 s of wall time.
+That is within the budget of 30 minutes and 150 CPU-minutes, with 1.2 CPU-minutes to spare. CI's next run, of commit e09425f, with the same circuits, benches and figures, took 34.7 minutes and 190.9 CPU-minutes (the macro's configuration 30.7 and 178.2), every bench about 30 % slower, with nothing else running; the cause was not found. CI's runs of commits 9bd71a5 and 2673b2e, again the same circuits, took 32.0 minutes and 162.3 CPU-minutes, and 38.9 minutes and 187.5 CPU-minutes; that of 2696e6c, which changed the documents only, took 29.6 minutes and 125.6 CPU-minutes in the macro's configuration and 137.6 in all. The budget is therefore met in two runs of five and stands in `signoff/pending` (design notes, 6.21). On a machine of 2 cores a whole run would take about 75 to 95 minutes of wall time, under CI's 120-minute limit; that was not run. From the run folders' file times of the run of 1a9ddd9, with eight runs sharing the cores, the macro's benches took about: the model bench 10 minutes a corner, the 30 offset samples 1.3 minutes each, rx_noise 2 to 9 minutes a corner (21 in all), the chain 2.4 minutes a corner, trim 1.5, the divider 1.25 and its speed sweep 2.7 at ss_85C_1v62; the two faults' reruns took 93 s of wall time.
 
-Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints: the I/Q phase mismatch on the extracted blocks (the devices that set its spread are in the design notes, 6.22), CI's time budget, met in one run of three, the two stretch rows of the receiver's noise estimate, missed since the divider drives the quads, and the modes, which are not built yet. The failures of the CI runs of commits 1e741c2 and 55763ec (the rx_noise bench's time-out at typical, the divider_slave_clock fault as a schematic patch of a block that is now drawn, strong_quad_margin at -44.8 mV with 15 um loads, and two configurations' listing of schematic blocks as cells) are mended (design notes, 6.13 to 6.18 and 6.20). The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction of the single-path macro; they were not run again for the quadrature path.
+Open cases, and parts not built yet, stand in `signoff/pending`, which CI prints: the I/Q phase mismatch on the extracted blocks (the devices that set its spread are in the design notes, 6.22), CI's time budget, met in two runs of five, the two stretch rows of the receiver's noise estimate, missed since the divider drives the quads, and the modes, which are not built yet. The failures of the CI runs of commits 1e741c2 and 55763ec (the rx_noise bench's time-out at typical, the divider_slave_clock fault as a schematic patch of a block that is now drawn, strong_quad_margin at -44.8 mV with 15 um loads, and two configurations' listing of schematic blocks as cells) are mended (design notes, 6.13 to 6.18 and 6.20). The design review record in `doc/` keeps the review's findings with their tests and status, and the design notes there keep each failure met on the way with its cause and fix. `make crossings` runs the chain, the LNA noise and the model bench, with the project's extraction, at the passive pairings that the locked corners leave out (`design/crossings.toml`, outside CI). Its last results, in the design notes (Crossing runs with the drawn core, Model at the crossings), come from runs on signoff's full extraction of the single-path macro; they were not run again for the quadrature path.
 
 ## Set-up and use
 
